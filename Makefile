@@ -4,7 +4,6 @@
 #   make test       the project's own tests (pytest)
 #   make signoff    signoff run on each configuration in signoff/ (the included
 #                   *.limits.toml files are not configurations of their own)
-#   make place      re-place cells/NAME.sch from its device list cells/src/NAME.csp
 #   make crossings  the benches at the crossings outside the locked corners (tools/crossings.py)
 #   make datasheet  docs/datasheet.md and docs/img/ from the last whole signoff run (tools/datasheet.py)
 #   make clean      remove build/
@@ -32,7 +31,7 @@ CELLS    := $(sort $(wildcard cells/*.sch))
 NETLISTS := $(patsubst cells/%.sch,build/%.spice,$(CELLS))
 CONFIGS  := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 
-.PHONY: all place test signoff crossings datasheet clean
+.PHONY: all test signoff crossings datasheet clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -78,9 +77,6 @@ signoff: all
 
 clean:
 	rm -rf build
-
-place:
-	$(PYTHON) tools/place_sch.py cells $(sort $(wildcard cells/src/*.csp))
 
 crossings: all
 	$(PYTHON) tools/crossings.py

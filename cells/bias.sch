@@ -5,7 +5,6 @@ K {}
 V {}
 S {}
 E {}
-T {placed by tools/place_sch.py from cells/src/bias.csp: edit that list, not this file} 0 -60 0 0 0.3 0.3 {}
 T {wide-swing cascode bias from IBIAS = 10 uA; IBIAS itself is the NMOS gate line NB} 0 -140 0 0 0.35 0.35 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 40 0 0 {name=p2 lab=VSS}

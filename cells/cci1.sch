@@ -5,7 +5,6 @@ K {}
 V {}
 S {}
 E {}
-T {placed by tools/place_sch.py from cells/src/cci1.csp: edit that list, not this file} 0 -60 0 0 0.3 0.3 {}
 T {input conveyor: X (the photodiode node) held at Y = VREF by a slow Miller loop; Z = copy of the X current} 0 -180 0 0 0.35 0.35 {}
 T {Y drives only a gate: VREF carries no current} 0 -140 0 0 0.35 0.35 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=VDD}

@@ -5,7 +5,6 @@ K {}
 V {}
 S {}
 E {}
-T {placed by tools/place_sch.py from cells/src/cci2.csp: edit that list, not this file} 0 -60 0 0 0.3 0.3 {}
 T {second conveyor: X held at Y = VC2 by a flipped follower (fast) inside a slow DC loop; Z = copy of the X device current} 0 -180 0 0 0.35 0.35 {}
 T {main: its X device carries IQ + A*Iph (IQ is left to it by the replica, cells/cci2r); Z feeds the converter load} 0 -140 0 0 0.35 0.35 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=VDD}

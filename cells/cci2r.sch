@@ -5,7 +5,6 @@ K {}
 V {}
 S {}
 E {}
-T {placed by tools/place_sch.py from cells/src/cci2r.csp: edit that list, not this file} 0 -60 0 0 0.3 0.3 {}
 T {replica second conveyor: as cci2, on the replica pair's M16; its Z supplies M7's dark current less IQ.} 0 -180 0 0 0.35 0.35 {}
 T {Only its DC matters: its X devices are sized for the replica's whole dark current (up to 45 uA at ff_hot).} 0 -140 0 0 0.35 0.35 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=VDD}

@@ -5,7 +5,6 @@ K {}
 V {}
 S {}
 E {}
-T {placed by tools/place_sch.py from cells/src/core.csp: edit that list, not this file} 0 -60 0 0 0.3 0.3 {}
 T {resistive mirror: M6 (VDS = VC1) and M7 (VDS = VC2) in triode on one gate: I7 = (VC2/VC1) I6 + constant;} 0 -180 0 0 0.35 0.35 {}
 T {the replica M15/M16, fed IB only, makes that constant (and the dark current) for CCI2r to cancel} 0 -140 0 0 0.35 0.35 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=VDD}

@@ -5,7 +5,6 @@ K {}
 V {}
 S {}
 E {}
-T {placed by tools/place_sch.py from cells/src/ctrl.csp: edit that list, not this file} 0 -60 0 0 0.3 0.3 {}
 T {VC2 = 0.3*VCTRL (a 1.3 MOhm res_high_po divider, 10 kOhm source included); VC1 = IB1*R1 (IB1 from the core's follower replica)} 0 -140 0 0 0.35 0.35 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 40 0 0 {name=p2 lab=VSS}

@@ -5,7 +5,6 @@ K {}
 V {}
 S {}
 E {}
-T {placed by tools/place_sch.py from cells/src/cvc.csp: edit that list, not this file} 0 -60 0 0 0.3 0.3 {}
 T {converter: CCI2's cascoded Z drives OUT directly (no common gate: at 1.62 V its stack left no room for the Z cascode); node C = OUT = R*(I0 + IQ + A*Iph), load to VSS so C does not move with VDD} 0 -220 0 0 0.35 0.35 {}
 T {I0 = VGS(M1 replica)/R + 2 uA: C idles at VGS(fvf M1) + R*(2 uA + IQ), so it follows the output stage's} 0 -180 0 0 0.35 0.35 {}
 T {input window (which moves with Vt) instead of the resistor alone} 0 -140 0 0 0.35 0.35 {}

@@ -5,7 +5,6 @@ K {}
 V {}
 S {}
 E {}
-T {placed by tools/place_sch.py from cells/src/fvf.csp: edit that list, not this file} 0 -60 0 0 0.3 0.3 {}
 T {flipped voltage follower: OUT = C - VGS(M1), low output impedance into the comparator's 200 fF} 0 -140 0 0 0.35 0.35 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 40 0 0 {name=p2 lab=VSS}

@@ -5,7 +5,6 @@ K {}
 V {}
 S {}
 E {}
-T {placed by tools/place_sch.py from cells/src/range_drv.csp: edit that list, not this file} 0 -60 0 0 0.3 0.3 {}
 T {RANGE high selects the high-sensitivity range (HS high)} 0 -140 0 0 0.35 0.35 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 40 0 0 {name=p2 lab=VSS}

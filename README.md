@@ -83,9 +83,8 @@ datasheet from the last whole run.
 
 ## Files
 
-- `cells/NAME.sch`: the leaf schematics (bias, cci1, ctrl, core, cci2, cci2r, cvc, fvf, range_drv), placed by
-  `tools/place_sch.py` from the device lists `cells/src/NAME.csp`, where each device has the reason for its
-  size (`make place` re-places them; a test checks the committed schematics match).
+- `cells/NAME.sch`: the leaf schematics (bias, cci1, ctrl, core, cci2, cci2r, cvc, fvf, range_drv), each
+  leaf's one source, edited in xschem; each device has the reason for its size as text beside it.
 - `netlist/dahtia.spice`: the level above; `dahtia_open` leaves each loop's break ports apart for `stab`.
 - `benches/*.sp`: one plain ngspice deck for each row (func, ac, step, noise, mismatch, thd, power, stab), and
   `range.sp` (the linear input range, for the datasheet).
