@@ -20,7 +20,7 @@ C {iopin.sym} -300 360 0 0 {name=p10 lab=CORE_G}
 C {iopin.sym} -300 400 0 0 {name=p11 lab=REP_D}
 C {iopin.sym} -300 440 0 0 {name=p12 lab=REP_G}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=M6
-L=2
+L=2.6
 W=3
 nf=1
 mult=1
@@ -35,9 +35,9 @@ C {lab_pin.sym} 220 -30 0 1 {name=l1 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=CORE_G}
 C {lab_pin.sym} 220 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {input triode device: W/L 1.5 leaves VGT near 0.5 V in the dark, which keeps M7 in triode up to VC2 = 0.3 V; low Vt for gate headroom at 1.62 V} 290 -20 0 0 0.2 0.2 {}
+T {input triode device: W/L 1.15 (3/2.6) leaves VGT 0.40 V in the dark at ss_cold (0.47 at tt), so M7 stays in triode at VC2 = 0.3 V (VDSAT 0.35 V); low Vt for gate headroom at 1.62 V} 290 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 0 0 0 {name=M7
-L=2
+L=2.6
 W=3
 nf=1
 mult=1
@@ -149,7 +149,7 @@ C {lab_pin.sym} 920 750 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 720 0 1 {name=l31 sig_type=std_logic lab=VSS}
 T {3.4 pF MOS cap, tau ~3 us (the slow replica no longer cancels this level's noise)} 990 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 960 0 0 {name=M15
-L=2
+L=2.6
 W=3
 nf=1
 mult=1
@@ -166,7 +166,7 @@ C {lab_pin.sym} 220 990 0 1 {name=l34 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 960 0 1 {name=l35 sig_type=std_logic lab=VSS}
 T {replica input device (as M6)} 290 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 960 0 0 {name=M16
-L=2
+L=2.6
 W=3
 nf=1
 mult=1
