@@ -5,21 +5,23 @@ K {}
 V {}
 S {}
 E {}
-T {second conveyor: X held at Y = VC2 by a flipped follower (fast) inside a slow DC loop; Z = copy of the X device current} 0 -180 0 0 0.35 0.35 {}
-T {main: its X device carries IQ + A*Iph (IQ is left to it by the replica, cells/cci2r); Z feeds the converter load} 0 -140 0 0 0.35 0.35 {}
+T {second conveyor: X (M7's drain D7) held at Y = VC2 by a regulated common gate. Mg passes all of M7's current up to node R,} 0 -260 0 0 0.35 0.35 {}
+T {where the replica conveyor (cells/cci2r) brings in its copy of the dark current; the diode Mp takes the rest (IS + signal) and Mpz copies it to Z.} 0 -220 0 0 0.35 0.35 {}
+T {A fast pair drives Mg's gate (the loop: D7 - Ma1 - Mg - D7, broken at CCI2_D/CCI2_G); a slow precise pair trims the fast pair's offset through a trim pair.} 0 -180 0 0 0.35 0.35 {}
+T {Why: D7's impedance must stay far below 1/g7 (up to 140 uS at VC2 = 30 mV) to 50 MHz; Mg's gm grows with M7's own current, and no bias current of the loop flows into D7.} 0 -140 0 0 0.35 0.35 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 40 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -300 80 0 0 {name=p3 lab=Y}
 C {iopin.sym} -300 120 0 0 {name=p4 lab=X}
 C {iopin.sym} -300 160 0 0 {name=p5 lab=Z}
-C {iopin.sym} -300 200 0 0 {name=p6 lab=NB}
-C {iopin.sym} -300 240 0 0 {name=p7 lab=PB}
-C {iopin.sym} -300 280 0 0 {name=p8 lab=PC}
+C {iopin.sym} -300 200 0 0 {name=p6 lab=R}
+C {iopin.sym} -300 240 0 0 {name=p7 lab=NB}
+C {iopin.sym} -300 280 0 0 {name=p8 lab=PB}
 C {iopin.sym} -300 320 0 0 {name=p9 lab=CCI2_D}
 C {iopin.sym} -300 360 0 0 {name=p10 lab=CCI2_G}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=Mc
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=Mg
 L=0.5
-W=2
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -29,14 +31,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 220 -30 0 1 {name=l1 sig_type=std_logic lab=CCI2_D}
-C {lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=VBC}
+C {lab_pin.sym} 220 -30 0 1 {name=l1 sig_type=std_logic lab=R}
+C {lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=CCI2_G}
 C {lab_pin.sym} 220 30 0 1 {name=l3 sig_type=std_logic lab=X}
 C {lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {follower input device at 1 uA} 290 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=MF
+T {regulated common gate: carries all of M7's current (4 to 45 uA), so its gm (95 to 430 uS) times the loop's gain holds D7; low Vt keeps its gate (VC2 + VGS) low enough for Ma1 to stay saturated} 290 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=Mta
 L=1
-W=0.42
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -46,48 +48,86 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 920 30 0 1 {name=l5 sig_type=std_logic lab=CCI2_D}
+C {lab_pin.sym} 920 30 0 1 {name=l5 sig_type=std_logic lab=TA}
 C {lab_pin.sym} 880 0 0 0 {name=l6 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 920 -30 0 1 {name=l7 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 0 0 1 {name=l8 sig_type=std_logic lab=VDD}
-T {1 uA follower bias} 990 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 240 0 0 {name=Mp
-L=1.5
-W=3
+T {5 uA tail of the fast pair (half the PB unit, 4/1 at 10 uA)} 990 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 240 0 0 {name=Ma1
+L=1
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {lab_pin.sym} 220 270 0 1 {name=l9 sig_type=std_logic lab=XQ}
-C {lab_pin.sym} 180 240 0 0 {name=l10 sig_type=std_logic lab=CCI2_G}
-C {lab_pin.sym} 220 210 0 1 {name=l11 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 270 0 1 {name=l9 sig_type=std_logic lab=CCI2_D}
+C {lab_pin.sym} 180 240 0 0 {name=l10 sig_type=std_logic lab=X}
+C {lab_pin.sym} 220 210 0 1 {name=l11 sig_type=std_logic lab=TA}
 C {lab_pin.sym} 220 240 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {X device: carries IQ + A*Iph (2.5 to 10 uA); W/L 2 keeps it out of weak inversion at 2.5 uA, so its copy to Z matches (gm/Id ~11, not ~20), yet leaves it 0.1 V of VSD to spare at 10 uA and 1.62 V} 290 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 240 0 0 {name=Mpc
+T {fast pair, X side; its drain drives Mg's gate (inverting). gm ~38 uS at 2.5 uA; high Vt: its drain (VC2 + VGS of Mg) must stay within one Vt of its 30 mV gate} 290 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 240 0 0 {name=Ma2
 L=1
-W=12
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {lab_pin.sym} 920 270 0 1 {name=l13 sig_type=std_logic lab=X}
-C {lab_pin.sym} 880 240 0 0 {name=l14 sig_type=std_logic lab=PC}
-C {lab_pin.sym} 920 210 0 1 {name=l15 sig_type=std_logic lab=XQ}
+C {lab_pin.sym} 920 270 0 1 {name=l13 sig_type=std_logic lab=AM}
+C {lab_pin.sym} 880 240 0 0 {name=l14 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 920 210 0 1 {name=l15 sig_type=std_logic lab=TA}
 C {lab_pin.sym} 920 240 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {X cascode: XQ near ZQ, so the Z copy is exact} 990 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 480 0 0 {name=Mpz
+T {fast pair, Y side (VC2); 8 um2 each: its ~3.6 mV offset sigma is trimmed out by the slow loop below} 990 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 480 0 0 {name=Mm1
+L=2
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 450 0 1 {name=l17 sig_type=std_logic lab=AM}
+C {lab_pin.sym} 180 480 0 0 {name=l18 sig_type=std_logic lab=AM}
+C {lab_pin.sym} 220 510 0 1 {name=l19 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 480 0 1 {name=l20 sig_type=std_logic lab=VSS}
+T {mirror load, diode side: small (4 um2), so its pole (~200 MHz) stays well above the loop's crossing} 290 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 480 0 0 {name=Mm2
+L=2
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 920 450 0 1 {name=l21 sig_type=std_logic lab=CCI2_D}
+C {lab_pin.sym} 880 480 0 0 {name=l22 sig_type=std_logic lab=AM}
+C {lab_pin.sym} 920 510 0 1 {name=l23 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 480 0 1 {name=l24 sig_type=std_logic lab=VSS}
+T {mirror load, output side} 990 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 720 0 0 {name=Cb model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 200 690 0 1 {name=l25 sig_type=std_logic lab=CCI2_D}
+C {lab_pin.sym} 200 750 0 1 {name=l26 sig_type=std_logic lab=VSS}
+T {~50 fF on Mg's gate: the loop crosses near 50 MHz with 69 deg at VC2 = 0.3 V (low g7) and near 25 MHz with 80 deg at VC2 = 30 mV} 290 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 720 0 0 {name=Mp
 L=1.5
-W=3
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -97,14 +137,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 220 510 0 1 {name=l17 sig_type=std_logic lab=ZQ}
-C {lab_pin.sym} 180 480 0 0 {name=l18 sig_type=std_logic lab=CCI2_G}
-C {lab_pin.sym} 220 450 0 1 {name=l19 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 480 0 1 {name=l20 sig_type=std_logic lab=VDD}
-T {Z copy (the transimpedance's copy: its mismatch goes 1:1 into TZ)} 290 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 480 0 0 {name=Mpzc
-L=1
-W=12
+C {lab_pin.sym} 920 750 0 1 {name=l27 sig_type=std_logic lab=R}
+C {lab_pin.sym} 880 720 0 0 {name=l28 sig_type=std_logic lab=R}
+C {lab_pin.sym} 920 690 0 1 {name=l29 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 920 720 0 1 {name=l30 sig_type=std_logic lab=VDD}
+T {diode at node R: takes IS + (I7 - replica copy) + signal, ~6 uA in the dark; W/L 4 keeps VSG at 0.55 to 0.8 V, the room the replica's copy needs at 45 uA} 990 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 960 0 0 {name=Mpz
+L=1.5
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -114,97 +154,22 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 920 510 0 1 {name=l21 sig_type=std_logic lab=Z}
-C {lab_pin.sym} 880 480 0 0 {name=l22 sig_type=std_logic lab=PC}
-C {lab_pin.sym} 920 450 0 1 {name=l23 sig_type=std_logic lab=ZQ}
-C {lab_pin.sym} 920 480 0 1 {name=l24 sig_type=std_logic lab=VDD}
-T {Z cascode, as the X cascode} 990 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 720 0 0 {name=Mo1
-L=1
-W=16
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
+C {lab_pin.sym} 220 990 0 1 {name=l31 sig_type=std_logic lab=Z}
+C {lab_pin.sym} 180 960 0 0 {name=l32 sig_type=std_logic lab=R}
+C {lab_pin.sym} 220 930 0 1 {name=l33 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 960 0 1 {name=l34 sig_type=std_logic lab=VDD}
+T {Z copy of Mp (the transimpedance's copy: 9 um2, ~2% sigma); no cascode, so node C may swing to 1.1 V at 1.62 V; L = 1.5 holds the copy within ~1% over C's swing} 290 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 900 960 0 0 {name=Rnb
+W=0.35
+L=970
+model=res_high_po
 spiceprefix=X
-}
-C {lab_pin.sym} 220 750 0 1 {name=l25 sig_type=std_logic lab=OA}
-C {lab_pin.sym} 180 720 0 0 {name=l26 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 220 690 0 1 {name=l27 sig_type=std_logic lab=TO}
-C {lab_pin.sym} 220 720 0 1 {name=l28 sig_type=std_logic lab=VDD}
-T {DC loop pair: regular-Vt PMOS lifts its common mode (VC2 0.03-0.3 V) clear of the mirror} 290 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 720 0 0 {name=Mo2
-L=1
-W=16
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 920 750 0 1 {name=l29 sig_type=std_logic lab=VBC}
-C {lab_pin.sym} 880 720 0 0 {name=l30 sig_type=std_logic lab=X}
-C {lab_pin.sym} 920 690 0 1 {name=l31 sig_type=std_logic lab=TO}
-C {lab_pin.sym} 920 720 0 1 {name=l32 sig_type=std_logic lab=VDD}
-T {X side of the pair; WL 16 um2 each: offset sigma ~1.2 mV (0.3 dB per mV at VC2 = 30 mV)} 990 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 960 0 0 {name=Mot
-L=1
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 220 990 0 1 {name=l33 sig_type=std_logic lab=TO}
-C {lab_pin.sym} 180 960 0 0 {name=l34 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 220 930 0 1 {name=l35 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 960 0 1 {name=l36 sig_type=std_logic lab=VDD}
-T {1 uA tail} 290 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 960 0 0 {name=Mo3
-L=2
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 920 930 0 1 {name=l37 sig_type=std_logic lab=OA}
-C {lab_pin.sym} 880 960 0 0 {name=l38 sig_type=std_logic lab=OA}
-C {lab_pin.sym} 920 990 0 1 {name=l39 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 920 960 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {mirror load, diode side} 990 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1200 0 0 {name=Mo4
-L=2
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 220 1170 0 1 {name=l41 sig_type=std_logic lab=VBC}
-C {lab_pin.sym} 180 1200 0 0 {name=l42 sig_type=std_logic lab=OA}
-C {lab_pin.sym} 220 1230 0 1 {name=l43 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 220 1200 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {mirror load, output side: VBC = VC2 + VGS(Mc)} 290 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1200 0 0 {name=Mcb
+mult=1}
+C {lab_pin.sym} 900 930 0 1 {name=l35 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 900 990 0 1 {name=l36 sig_type=std_logic lab=NBS}
+C {lab_pin.sym} 880 960 0 0 {name=l37 sig_type=std_logic lab=VSS}
+T {0.9 MOhm with Mcnb: 50 kHz pole keeps the bias line's noise off the two sinks} 990 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1200 0 0 {name=Mcnb
 L=20
 W=20
 nf=1
@@ -216,13 +181,108 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 920 1170 0 1 {name=l45 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 880 1200 0 0 {name=l46 sig_type=std_logic lab=VBC}
-C {lab_pin.sym} 920 1230 0 1 {name=l47 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 920 1200 0 1 {name=l48 sig_type=std_logic lab=VSS}
-T {3.4 pF: the DC loop stays below 1 MHz, under the follower loop} 990 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1440 0 0 {name=Mcc
-L=2
+C {lab_pin.sym} 220 1170 0 1 {name=l38 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 180 1200 0 0 {name=l39 sig_type=std_logic lab=NBS}
+C {lab_pin.sym} 220 1230 0 1 {name=l40 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 1200 0 1 {name=l41 sig_type=std_logic lab=VSS}
+T {3.4 pF MOS cap; tau ~3 us} 290 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1200 0 0 {name=Ms
+L=4
+W=4.8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 920 1170 0 1 {name=l42 sig_type=std_logic lab=R}
+C {lab_pin.sym} 880 1200 0 0 {name=l43 sig_type=std_logic lab=NBS}
+C {lab_pin.sym} 920 1230 0 1 {name=l44 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 1200 0 1 {name=l45 sig_type=std_logic lab=VSS}
+T {IS = 6 uA (0.6 of the NB unit 8/4) out of node R: the diode's standing current no longer hangs on the replica's difference} 990 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1440 0 0 {name=Mzs
+L=4
+W=2.4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 1410 0 1 {name=l46 sig_type=std_logic lab=Z}
+C {lab_pin.sym} 180 1440 0 0 {name=l47 sig_type=std_logic lab=NBS}
+C {lab_pin.sym} 220 1470 0 1 {name=l48 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 1440 0 1 {name=l49 sig_type=std_logic lab=VSS}
+T {3 uA of IS taken off again at Z: Z idles at ~3 uA, so node C keeps its idle level R*(2 uA + 3 uA) above the output stage's VGS} 290 1420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1440 0 0 {name=Mot
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 920 1470 0 1 {name=l50 sig_type=std_logic lab=TO}
+C {lab_pin.sym} 880 1440 0 0 {name=l51 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 920 1410 0 1 {name=l52 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 920 1440 0 1 {name=l53 sig_type=std_logic lab=VDD}
+T {1 uA tail of the slow pair} 990 1420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 1680 0 0 {name=Mo1
+L=8
+W=48
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 220 1710 0 1 {name=l54 sig_type=std_logic lab=OA}
+C {lab_pin.sym} 180 1680 0 0 {name=l55 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 220 1650 0 1 {name=l56 sig_type=std_logic lab=TO}
+C {lab_pin.sym} 220 1680 0 1 {name=l57 sig_type=std_logic lab=VDD}
+T {slow precise pair, Y side: 384 um2 each sets D7's offset (0.7 mV sigma with the mirror, 40 samples at ss_cold; 24/4 gave 1.1 mV)} 290 1660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 1680 0 0 {name=Mo2
+L=8
+W=48
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 920 1710 0 1 {name=l58 sig_type=std_logic lab=VS}
+C {lab_pin.sym} 880 1680 0 0 {name=l59 sig_type=std_logic lab=XF}
+C {lab_pin.sym} 920 1650 0 1 {name=l60 sig_type=std_logic lab=TO}
+C {lab_pin.sym} 920 1680 0 1 {name=l61 sig_type=std_logic lab=VDD}
+T {slow pair, X side, through Rf} 990 1660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 1920 0 0 {name=Rf
+W=0.35
+L=1000
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 200 1890 0 1 {name=l62 sig_type=std_logic lab=X}
+C {lab_pin.sym} 200 1950 0 1 {name=l63 sig_type=std_logic lab=XF}
+C {lab_pin.sym} 180 1920 0 0 {name=l64 sig_type=std_logic lab=VSS}
+T {0.93 MOhm: keeps the slow pair's ~2 pF of gate off D7 above ~100 kHz} 290 1900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1920 0 0 {name=Mo3
+L=16
 W=2
 nf=1
 mult=1
@@ -233,26 +293,93 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 220 1410 0 1 {name=l49 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 180 1440 0 0 {name=l50 sig_type=std_logic lab=CZ}
-C {lab_pin.sym} 220 1470 0 1 {name=l51 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 220 1440 0 1 {name=l52 sig_type=std_logic lab=VSS}
-T {34 fF through Rz on the follower gate node: >= 60 deg at VC2 = 0.3 V (low gds7, slow X node), yet fast at VC2 = 30 mV (bandwidth)} 290 1420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 1440 0 0 {name=Rz
-W=0.69
-L=80
-model=res_high_po
+C {lab_pin.sym} 920 1890 0 1 {name=l65 sig_type=std_logic lab=OA}
+C {lab_pin.sym} 880 1920 0 0 {name=l66 sig_type=std_logic lab=OA}
+C {lab_pin.sym} 920 1950 0 1 {name=l67 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 1920 0 1 {name=l68 sig_type=std_logic lab=VSS}
+T {slow mirror, diode side: W/L 1/8 in strong inversion (gm about half the pair's), so its offset counts half} 990 1900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2160 0 0 {name=Mo4
+L=16
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
 spiceprefix=X
-mult=1}
-C {lab_pin.sym} 900 1410 0 1 {name=l53 sig_type=std_logic lab=CCI2_G}
-C {lab_pin.sym} 900 1470 0 1 {name=l54 sig_type=std_logic lab=CZ}
-C {lab_pin.sym} 880 1440 0 0 {name=l55 sig_type=std_logic lab=VSS}
-T {~37 kOhm in series with Mcc: the capacitor acts below ~300 MHz only as a lead network} 990 1420 0 0 0.2 0.2 {}
-C {capa.sym} 200 1680 0 0 {name=Cw1
-m=1
-value=3f
-footprint=1206
-device="estimated wire load"}
-C {lab_pin.sym} 200 1650 0 1 {name=l56 sig_type=std_logic lab=XQ}
-C {lab_pin.sym} 200 1710 0 1 {name=l57 sig_type=std_logic lab=VSS}
-T {estimated wire load} 290 1660 0 0 0.2 0.2 {}
+}
+C {lab_pin.sym} 220 2130 0 1 {name=l69 sig_type=std_logic lab=VS}
+C {lab_pin.sym} 180 2160 0 0 {name=l70 sig_type=std_logic lab=OA}
+C {lab_pin.sym} 220 2190 0 1 {name=l71 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 2160 0 1 {name=l72 sig_type=std_logic lab=VSS}
+T {slow mirror, output side: VS} 290 2140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 2160 0 0 {name=Mcs
+L=20
+W=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 920 2190 0 1 {name=l73 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 880 2160 0 0 {name=l74 sig_type=std_logic lab=VS}
+C {lab_pin.sym} 920 2130 0 1 {name=l75 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 920 2160 0 1 {name=l76 sig_type=std_logic lab=VDD}
+T {3.4 pF PMOS cap to VDD, inverted (VS ~0.75 V): integrates the slow loop, which stays far below the fast loop} 990 2140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 2400 0 0 {name=Mxt
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 220 2430 0 1 {name=l77 sig_type=std_logic lab=TX}
+C {lab_pin.sym} 180 2400 0 0 {name=l78 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 220 2370 0 1 {name=l79 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 2400 0 1 {name=l80 sig_type=std_logic lab=VDD}
+T {1 uA tail of the trim pair: +-1 uA covers the fast pair's offset (3 sigma ~11 mV at 38 uS)} 290 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 2400 0 0 {name=Mx1
+L=4
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 920 2430 0 1 {name=l81 sig_type=std_logic lab=AM}
+C {lab_pin.sym} 880 2400 0 0 {name=l82 sig_type=std_logic lab=VS}
+C {lab_pin.sym} 920 2370 0 1 {name=l83 sig_type=std_logic lab=TX}
+C {lab_pin.sym} 920 2400 0 1 {name=l84 sig_type=std_logic lab=VDD}
+T {trim pair: VS steers current into the mirror diode (D7 high: VS falls, more current here, Mg's gate falls) ...} 990 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 2640 0 0 {name=Mx2
+L=4
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 220 2670 0 1 {name=l85 sig_type=std_logic lab=CCI2_D}
+C {lab_pin.sym} 180 2640 0 0 {name=l86 sig_type=std_logic lab=OA}
+C {lab_pin.sym} 220 2610 0 1 {name=l87 sig_type=std_logic lab=TX}
+C {lab_pin.sym} 220 2640 0 1 {name=l88 sig_type=std_logic lab=VDD}
+T {... against OA, into Mg's gate node; small and long (4/4): its own offset is inside the slow loop and trimmed with the rest} 290 2620 0 0 0.2 0.2 {}

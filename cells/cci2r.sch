@@ -5,8 +5,8 @@ K {}
 V {}
 S {}
 E {}
-T {replica second conveyor: as cci2, on the replica pair's M16; its Z supplies M7's dark current less IQ.} 0 -180 0 0 0.35 0.35 {}
-T {Only its DC matters: its X devices are sized for the replica's whole dark current (up to 45 uA at ff_hot).} 0 -140 0 0 0.35 0.35 {}
+T {replica second conveyor: a flipped follower in a slow DC loop holds the replica pair's M16 at VC2; its Z copies M16's whole current into node R of cells/cci2.} 0 -180 0 0 0.35 0.35 {}
+T {Only its DC matters: its X devices are sized for the replica's whole dark current (4 to 45 uA over settings and corners), with no standing current to lose.} 0 -140 0 0 0.35 0.35 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 40 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -300 80 0 0 {name=p3 lab=Y}
@@ -50,10 +50,10 @@ C {lab_pin.sym} 920 30 0 1 {name=l5 sig_type=std_logic lab=CCI2R_D}
 C {lab_pin.sym} 880 0 0 0 {name=l6 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 920 -30 0 1 {name=l7 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 0 0 1 {name=l8 sig_type=std_logic lab=VDD}
-T {0.5 uA follower bias (the replica only holds DC): leaves room for IQ in its 4.5 uA at vctrl = 0.1} 990 -20 0 0 0.2 0.2 {}
+T {0.5 uA follower bias (the replica only holds DC)} 990 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 240 0 0 {name=Mp
-L=1
-W=4
+L=1.5
+W=24
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -67,10 +67,10 @@ C {lab_pin.sym} 220 270 0 1 {name=l9 sig_type=std_logic lab=XQ}
 C {lab_pin.sym} 180 240 0 0 {name=l10 sig_type=std_logic lab=CCI2R_G}
 C {lab_pin.sym} 220 210 0 1 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 240 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {X device, 4/1 (small gate node for speed at 2 uA): carries the replica's dark current less IQ} 290 220 0 0 0.2 0.2 {}
+T {X device, 24/1.5 (W/L 16): saturated with the whole replica current, 45 uA at ff_hot (4/1 ran in triode there); 36 um2 keeps its copy to Z within ~1%} 290 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 240 0 0 {name=Mpc
 L=0.5
-W=6
+W=24
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -84,10 +84,10 @@ C {lab_pin.sym} 920 270 0 1 {name=l13 sig_type=std_logic lab=X}
 C {lab_pin.sym} 880 240 0 0 {name=l14 sig_type=std_logic lab=PC}
 C {lab_pin.sym} 920 210 0 1 {name=l15 sig_type=std_logic lab=XQ}
 C {lab_pin.sym} 920 240 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {X cascode, 6/0.5 (its gate is on PC, not on the loop node) so the replica can draw 45 uA at ff_hot: XQ near ZQ, so the Z copy is exact} 990 220 0 0 0.2 0.2 {}
+T {X cascode, 24/0.5 (gate on PC): the X device sees about the VSD of its Z copy} 990 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 480 0 0 {name=Mpz
-L=1
-W=4
+L=1.5
+W=24
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -97,45 +97,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 220 510 0 1 {name=l17 sig_type=std_logic lab=ZQ}
+C {lab_pin.sym} 220 510 0 1 {name=l17 sig_type=std_logic lab=Z}
 C {lab_pin.sym} 180 480 0 0 {name=l18 sig_type=std_logic lab=CCI2R_G}
 C {lab_pin.sym} 220 450 0 1 {name=l19 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 480 0 1 {name=l20 sig_type=std_logic lab=VDD}
-T {Z copy: M7's dark current less IQ, into the main X node} 290 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 480 0 0 {name=Mpzc
-L=0.5
-W=6
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 920 510 0 1 {name=l21 sig_type=std_logic lab=Z}
-C {lab_pin.sym} 880 480 0 0 {name=l22 sig_type=std_logic lab=PC}
-C {lab_pin.sym} 920 450 0 1 {name=l23 sig_type=std_logic lab=ZQ}
-C {lab_pin.sym} 920 480 0 1 {name=l24 sig_type=std_logic lab=VDD}
-T {Z cascode, as the X cascode} 990 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 720 0 0 {name=MQ
-L=1
-W=1.2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 220 750 0 1 {name=l25 sig_type=std_logic lab=X}
-C {lab_pin.sym} 180 720 0 0 {name=l26 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 220 690 0 1 {name=l27 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 720 0 1 {name=l28 sig_type=std_logic lab=VDD}
-T {IQ = 3 uA into the replica's X: with the follower biases (0.5 here, 1 uA in the main) the main X device keeps 2.5 uA} 290 700 0 0 0.2 0.2 {}
+T {Z copy: M7's dark current, into node R of the main conveyor, where the diode sits 0.55 to 0.8 V below VDD: no cascode fits, and its output conductance (~3.5 uS at ff_hot) stays under a tenth of the diode's gm} 290 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 720 0 0 {name=Mo1
 L=1
 W=16
