@@ -129,7 +129,7 @@ C {lab_pin.sym} 920 690 0 1 {name=l28 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 720 0 1 {name=l29 sig_type=std_logic lab=VDD}
 T {5 uA into the NMOS cascode diode} 990 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 960 0 0 {name=M6
-L=2
+L=3
 W=0.5
 nf=1
 mult=1

@@ -21,7 +21,7 @@ C {iopin.sym} -300 320 0 0 {name=p9 lab=CCI2_D}
 C {iopin.sym} -300 360 0 0 {name=p10 lab=CCI2_G}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=Mg
 L=0.5
-W=8
+W=24
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -35,10 +35,10 @@ C {lab_pin.sym} 220 -30 0 1 {name=l1 sig_type=std_logic lab=R}
 C {lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=CCI2_G}
 C {lab_pin.sym} 220 30 0 1 {name=l3 sig_type=std_logic lab=X}
 C {lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {regulated common gate: carries all of M7's current (4 to 45 uA), so its gm (95 to 430 uS) times the loop's gain holds D7; low Vt keeps its gate (VC2 + VGS) low enough for Ma1 to stay saturated} 290 -20 0 0 0.2 0.2 {}
+T {regulated common gate: carries all of M7's current (4 to 45 uA), so its gm times the loop's gain holds D7; 24/0.5, low Vt: its VGS stays under the fast pair's drain limit at 45 uA, and its gate capacitance is the loop's compensation (~77 deg at VC2 = 0.3 V, 89 deg at 30 mV, tt)} 290 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=Mta
 L=1
-W=2
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -49,47 +49,47 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 920 30 0 1 {name=l5 sig_type=std_logic lab=TA}
-C {lab_pin.sym} 880 0 0 0 {name=l6 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 880 0 0 0 {name=l6 sig_type=std_logic lab=PL}
 C {lab_pin.sym} 920 -30 0 1 {name=l7 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 0 0 1 {name=l8 sig_type=std_logic lab=VDD}
-T {5 uA tail of the fast pair (half the PB unit, 4/1 at 10 uA)} 990 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 240 0 0 {name=Ma1
-L=1
-W=8
+T {5 uA tail of the fast pair, on the local low-VDSAT line PL (20/1 at the PL diode's 8/1 density): ~0.1 V VDSAT leaves room for the pair at VC2 = 0.3 V and 1.62 V} 990 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 240 0 0 {name=Ma1
+L=0.5
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_hvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 220 270 0 1 {name=l9 sig_type=std_logic lab=CCI2_D}
 C {lab_pin.sym} 180 240 0 0 {name=l10 sig_type=std_logic lab=X}
 C {lab_pin.sym} 220 210 0 1 {name=l11 sig_type=std_logic lab=TA}
 C {lab_pin.sym} 220 240 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {fast pair, X side; its drain drives Mg's gate (inverting). gm ~38 uS at 2.5 uA; high Vt: its drain (VC2 + VGS of Mg) must stay within one Vt of its 30 mV gate} 290 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 240 0 0 {name=Ma2
-L=1
-W=8
+T {fast pair, X side; its drain drives Mg's gate (inverting). Regular Vt: its drain (VC2 + VGS of Mg) stays within one Vt of its gate at ff_hot, and its source leaves the tail room at ss_cold (high Vt did not); small (2 um2): its offset is trimmed} 290 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 240 0 0 {name=Ma2
+L=0.5
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_hvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 920 270 0 1 {name=l13 sig_type=std_logic lab=AM}
 C {lab_pin.sym} 880 240 0 0 {name=l14 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 920 210 0 1 {name=l15 sig_type=std_logic lab=TA}
 C {lab_pin.sym} 920 240 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {fast pair, Y side (VC2); 8 um2 each: its ~3.6 mV offset sigma is trimmed out by the slow loop below} 990 220 0 0 0.2 0.2 {}
+T {fast pair, Y side (VC2); its ~5 mV offset sigma is trimmed out by the slow loop below} 990 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 480 0 0 {name=Mm1
-L=2
-W=2
+L=1
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -103,10 +103,10 @@ C {lab_pin.sym} 220 450 0 1 {name=l17 sig_type=std_logic lab=AM}
 C {lab_pin.sym} 180 480 0 0 {name=l18 sig_type=std_logic lab=AM}
 C {lab_pin.sym} 220 510 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 480 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {mirror load, diode side: small (4 um2), so its pole (~200 MHz) stays well above the loop's crossing} 290 460 0 0 0.2 0.2 {}
+T {mirror load, diode side: 1 um2, so its pole stays far above the loop's crossing (2/2 left 60 deg at VC2 = 0.3 V)} 290 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 480 0 0 {name=Mm2
-L=2
-W=2
+L=1
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -121,10 +121,6 @@ C {lab_pin.sym} 880 480 0 0 {name=l22 sig_type=std_logic lab=AM}
 C {lab_pin.sym} 920 510 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 480 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {mirror load, output side} 990 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 720 0 0 {name=Cb model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 200 690 0 1 {name=l25 sig_type=std_logic lab=CCI2_D}
-C {lab_pin.sym} 200 750 0 1 {name=l26 sig_type=std_logic lab=VSS}
-T {~50 fF on Mg's gate: the loop crosses near 50 MHz with 69 deg at VC2 = 0.3 V (low g7) and near 25 MHz with 80 deg at VC2 = 30 mV} 290 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 720 0 0 {name=Mp
 L=1.5
 W=6
@@ -222,7 +218,7 @@ C {lab_pin.sym} 220 1440 0 1 {name=l49 sig_type=std_logic lab=VSS}
 T {3 uA of IS taken off again at Z: Z idles at ~3 uA, so node C keeps its idle level R*(2 uA + 3 uA) above the output stage's VGS} 290 1420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1440 0 0 {name=Mot
 L=1
-W=0.42
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -233,11 +229,11 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 920 1470 0 1 {name=l50 sig_type=std_logic lab=TO}
-C {lab_pin.sym} 880 1440 0 0 {name=l51 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 880 1440 0 0 {name=l51 sig_type=std_logic lab=PL}
 C {lab_pin.sym} 920 1410 0 1 {name=l52 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 1440 0 1 {name=l53 sig_type=std_logic lab=VDD}
-T {1 uA tail of the slow pair} 990 1420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 1680 0 0 {name=Mo1
+T {1 uA tail of the slow pair, on PL} 990 1420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1680 0 0 {name=Mo1
 L=8
 W=48
 nf=1
@@ -246,15 +242,15 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_hvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 220 1710 0 1 {name=l54 sig_type=std_logic lab=OA}
 C {lab_pin.sym} 180 1680 0 0 {name=l55 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 220 1650 0 1 {name=l56 sig_type=std_logic lab=TO}
 C {lab_pin.sym} 220 1680 0 1 {name=l57 sig_type=std_logic lab=VDD}
-T {slow precise pair, Y side: 384 um2 each sets D7's offset (0.7 mV sigma with the mirror, 40 samples at ss_cold; 24/4 gave 1.1 mV)} 290 1660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 1680 0 0 {name=Mo2
+T {slow precise pair, Y side: 384 um2 each sets D7's offset (0.86 mV sigma with the mirror, 40 samples at ss_cold); regular Vt leaves its tail room at 1.62 V} 290 1660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1680 0 0 {name=Mo2
 L=8
 W=48
 nf=1
@@ -263,7 +259,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_hvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 920 1710 0 1 {name=l58 sig_type=std_logic lab=VS}
@@ -281,33 +277,33 @@ C {lab_pin.sym} 200 1890 0 1 {name=l62 sig_type=std_logic lab=X}
 C {lab_pin.sym} 200 1950 0 1 {name=l63 sig_type=std_logic lab=XF}
 C {lab_pin.sym} 180 1920 0 0 {name=l64 sig_type=std_logic lab=VSS}
 T {0.93 MOhm: keeps the slow pair's ~2 pF of gate off D7 above ~100 kHz} 290 1900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1920 0 0 {name=Mo3
-L=16
-W=2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 1920 0 0 {name=Mo3
+L=20
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 920 1890 0 1 {name=l65 sig_type=std_logic lab=OA}
 C {lab_pin.sym} 880 1920 0 0 {name=l66 sig_type=std_logic lab=OA}
 C {lab_pin.sym} 920 1950 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 1920 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {slow mirror, diode side: W/L 1/8 in strong inversion (gm about half the pair's), so its offset counts half} 990 1900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 2160 0 0 {name=Mo4
-L=16
-W=2
+T {slow mirror, diode side: W/L 1/20 in strong inversion (small gm against the pair's), so its offset counts little; low Vt keeps OA within the pair's drain limit at VC2 = 30 mV} 990 1900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 2160 0 0 {name=Mo4
+L=20
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 220 2130 0 1 {name=l69 sig_type=std_logic lab=VS}
@@ -334,7 +330,7 @@ C {lab_pin.sym} 920 2160 0 1 {name=l76 sig_type=std_logic lab=VDD}
 T {3.4 pF PMOS cap to VDD, inverted (VS ~0.75 V): integrates the slow loop, which stays far below the fast loop} 990 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 2400 0 0 {name=Mxt
 L=1
-W=0.42
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -345,13 +341,13 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 220 2430 0 1 {name=l77 sig_type=std_logic lab=TX}
-C {lab_pin.sym} 180 2400 0 0 {name=l78 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 180 2400 0 0 {name=l78 sig_type=std_logic lab=PL}
 C {lab_pin.sym} 220 2370 0 1 {name=l79 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 2400 0 1 {name=l80 sig_type=std_logic lab=VDD}
-T {1 uA tail of the trim pair: +-1 uA covers the fast pair's offset (3 sigma ~11 mV at 38 uS)} 290 2380 0 0 0.2 0.2 {}
+T {1 uA tail of the trim pair, on PL: +-1 uA covers the fast pair's offset} 290 2380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 2400 0 0 {name=Mx1
 L=4
-W=4
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -368,7 +364,7 @@ C {lab_pin.sym} 920 2400 0 1 {name=l84 sig_type=std_logic lab=VDD}
 T {trim pair: VS steers current into the mirror diode (D7 high: VS falls, more current here, Mg's gate falls) ...} 990 2380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 2640 0 0 {name=Mx2
 L=4
-W=4
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -382,4 +378,38 @@ C {lab_pin.sym} 220 2670 0 1 {name=l85 sig_type=std_logic lab=CCI2_D}
 C {lab_pin.sym} 180 2640 0 0 {name=l86 sig_type=std_logic lab=OA}
 C {lab_pin.sym} 220 2610 0 1 {name=l87 sig_type=std_logic lab=TX}
 C {lab_pin.sym} 220 2640 0 1 {name=l88 sig_type=std_logic lab=VDD}
-T {... against OA, into Mg's gate node; small and long (4/4): its own offset is inside the slow loop and trimmed with the rest} 290 2620 0 0 0.2 0.2 {}
+T {... against OA, into Mg's gate node; its own offset is inside the slow loop and trimmed with the rest} 290 2620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 2640 0 0 {name=Mpl
+L=1
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 920 2670 0 1 {name=l89 sig_type=std_logic lab=PL}
+C {lab_pin.sym} 880 2640 0 0 {name=l90 sig_type=std_logic lab=PL}
+C {lab_pin.sym} 920 2610 0 1 {name=l91 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 920 2640 0 1 {name=l92 sig_type=std_logic lab=VDD}
+T {local bias diode PL at 2 uA: W/L 8, near weak inversion, so the three tails on it need only ~0.1 V (PB's sources need 0.26 V at ss_cold)} 990 2620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2880 0 0 {name=Mnl
+L=4
+W=1.6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 2850 0 1 {name=l93 sig_type=std_logic lab=PL}
+C {lab_pin.sym} 180 2880 0 0 {name=l94 sig_type=std_logic lab=NBS}
+C {lab_pin.sym} 220 2910 0 1 {name=l95 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 2880 0 1 {name=l96 sig_type=std_logic lab=VSS}
+T {2 uA (0.2 of the NB unit) into the PL diode} 290 2860 0 0 0.2 0.2 {}

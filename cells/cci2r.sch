@@ -14,9 +14,8 @@ C {iopin.sym} -300 120 0 0 {name=p4 lab=X}
 C {iopin.sym} -300 160 0 0 {name=p5 lab=Z}
 C {iopin.sym} -300 200 0 0 {name=p6 lab=NB}
 C {iopin.sym} -300 240 0 0 {name=p7 lab=PB}
-C {iopin.sym} -300 280 0 0 {name=p8 lab=PC}
-C {iopin.sym} -300 320 0 0 {name=p9 lab=CCI2R_D}
-C {iopin.sym} -300 360 0 0 {name=p10 lab=CCI2R_G}
+C {iopin.sym} -300 280 0 0 {name=p9 lab=CCI2R_D}
+C {iopin.sym} -300 320 0 0 {name=p10 lab=CCI2R_G}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=Mc
 L=0.5
 W=2
@@ -52,8 +51,8 @@ C {lab_pin.sym} 920 -30 0 1 {name=l7 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 0 0 1 {name=l8 sig_type=std_logic lab=VDD}
 T {0.5 uA follower bias (the replica only holds DC)} 990 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 240 0 0 {name=Mp
-L=1.5
-W=24
+L=3
+W=18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -63,31 +62,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 220 270 0 1 {name=l9 sig_type=std_logic lab=XQ}
+C {lab_pin.sym} 220 270 0 1 {name=l9 sig_type=std_logic lab=X}
 C {lab_pin.sym} 180 240 0 0 {name=l10 sig_type=std_logic lab=CCI2R_G}
 C {lab_pin.sym} 220 210 0 1 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 240 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {X device, 24/1.5 (W/L 16): saturated with the whole replica current, 45 uA at ff_hot (4/1 ran in triode there); 36 um2 keeps its copy to Z within ~1%} 290 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 240 0 0 {name=Mpc
-L=0.5
-W=24
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 920 270 0 1 {name=l13 sig_type=std_logic lab=X}
-C {lab_pin.sym} 880 240 0 0 {name=l14 sig_type=std_logic lab=PC}
-C {lab_pin.sym} 920 210 0 1 {name=l15 sig_type=std_logic lab=XQ}
-C {lab_pin.sym} 920 240 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {X cascode, 24/0.5 (gate on PC): the X device sees about the VSD of its Z copy} 990 220 0 0 0.2 0.2 {}
+T {X device, 18/3 lvt, no cascode: saturated with the whole replica current (45 uA at ff_hot) at VSD ~1.3 V; its gate stays ~0.45 V below VDD at 4 uA, room for MF; L = 3 holds its copy to Z (at VSD 0.55 to 0.8 V) within ~2 uA at 45 uA} 290 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 480 0 0 {name=Mpz
-L=1.5
-W=24
+L=3
+W=18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -101,7 +83,7 @@ C {lab_pin.sym} 220 510 0 1 {name=l17 sig_type=std_logic lab=Z}
 C {lab_pin.sym} 180 480 0 0 {name=l18 sig_type=std_logic lab=CCI2R_G}
 C {lab_pin.sym} 220 450 0 1 {name=l19 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 480 0 1 {name=l20 sig_type=std_logic lab=VDD}
-T {Z copy: M7's dark current, into node R of the main conveyor, where the diode sits 0.55 to 0.8 V below VDD: no cascode fits, and its output conductance (~3.5 uS at ff_hot) stays under a tenth of the diode's gm} 290 460 0 0 0.2 0.2 {}
+T {Z copy: M16's whole current into node R of the main conveyor, where the diode sits 0.55 to 0.8 V below VDD: no cascode fits there} 290 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 720 0 0 {name=Mo1
 L=1
 W=16
@@ -117,8 +99,8 @@ spiceprefix=X
 C {lab_pin.sym} 920 750 0 1 {name=l29 sig_type=std_logic lab=OA}
 C {lab_pin.sym} 880 720 0 0 {name=l30 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 920 690 0 1 {name=l31 sig_type=std_logic lab=TO}
-C {lab_pin.sym} 920 720 0 1 {name=l32 sig_type=std_logic lab=VDD}
-T {DC loop pair: regular-Vt PMOS lifts its common mode (VC2 0.03-0.3 V) clear of the mirror} 990 700 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 720 0 1 {name=l32 sig_type=std_logic lab=TO}
+T {DC loop pair, regular Vt, body on its source (the body effect left its tail in triode at ss_cold, VC2 = 0.3 V): its common mode (VC2 0.03-0.3 V) sits clear of the mirror} 990 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 960 0 0 {name=Mo2
 L=1
 W=16
@@ -134,7 +116,7 @@ spiceprefix=X
 C {lab_pin.sym} 220 990 0 1 {name=l33 sig_type=std_logic lab=VBC}
 C {lab_pin.sym} 180 960 0 0 {name=l34 sig_type=std_logic lab=X}
 C {lab_pin.sym} 220 930 0 1 {name=l35 sig_type=std_logic lab=TO}
-C {lab_pin.sym} 220 960 0 1 {name=l36 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 960 0 1 {name=l36 sig_type=std_logic lab=TO}
 T {X side of the pair; WL 16 um2 each: offset sigma ~1.2 mV (0.3 dB per mV at VC2 = 30 mV)} 290 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 960 0 0 {name=Mot
 L=1
@@ -231,11 +213,3 @@ C {lab_pin.sym} 200 1650 0 1 {name=l57 sig_type=std_logic lab=CCI2R_G}
 C {lab_pin.sym} 200 1710 0 1 {name=l58 sig_type=std_logic lab=CZ}
 C {lab_pin.sym} 180 1680 0 0 {name=l59 sig_type=std_logic lab=VSS}
 T {~37 kOhm in series with Mcc: a zero near 54 MHz lifts the margin at high current} 290 1660 0 0 0.2 0.2 {}
-C {capa.sym} 900 1680 0 0 {name=Cw1
-m=1
-value=3f
-footprint=1206
-device="estimated wire load"}
-C {lab_pin.sym} 900 1650 0 1 {name=l60 sig_type=std_logic lab=XQ}
-C {lab_pin.sym} 900 1710 0 1 {name=l61 sig_type=std_logic lab=VSS}
-T {estimated wire load} 990 1660 0 0 0.2 0.2 {}

@@ -17,7 +17,7 @@ xcore  VDD VSS ZIN ZR D7 D16 VC1 PB core_d core_g rep_d rep_g core
 * current is taken off; its Z feeds the converter load
 xcci2  VDD VSS VC2 D7 C N7 IBIAS PB cci2_d cci2_g cci2
 * replica second conveyor: holds D16 at VC2; its Z supplies M7's dark current into N7
-xcci2r VDD VSS VC2 D16 N7 IBIAS PB PC cci2r_d cci2r_g cci2r
+xcci2r VDD VSS VC2 D16 N7 IBIAS PB cci2r_d cci2r_g cci2r
 xcvc   VDD VSS C PB cvc
 xfvf   VDD VSS C OUT PB fvf_d fvf_g fvf
 Cw_in   IN   VSS 20f
@@ -30,8 +30,9 @@ Cw_c    C    VSS 10f
 Cw_out  OUT  VSS 10f
 Cw_vc1  VC1  VSS 10f
 Cw_vc2  VC2  VSS 10f
-* bias and range lines: PB runs to six blocks (~300 um), PC to three and IBIAS from its pin to four
-* (~200 um), NC, HS and HSB from one block to cci1 (~100 um)
+* bias and range lines: PB runs to six blocks (~300 um), IBIAS from its pin to four (~200 um), PC and
+* NC from the bias to cci1, HS and HSB from range_drv to cci1 (~100 um each; PC's 20 fF dates from its
+* run to cci2 and cci2r too, kept as margin)
 Cw_pb    PB    VSS 30f
 Cw_pc    PC    VSS 20f
 Cw_ibias IBIAS VSS 20f
@@ -41,8 +42,9 @@ Cw_hsb   HSB   VSS 10f
 * loop nets, on the driving port (NAME_d) so that stab's probe sees the load on the driving side and
 * `dahtia` on the joined net: each runs from its amplifier's output to the gates it drives, ~100 um
 * (cci1: the Miller stage to the five X and five Z source gates; core: M8/M9's drain to M6/M7, across
-* the common-centroid pair; rep: M17/M18's drain to M15 and M16's filter; cci2, cci2r: the follower's
-* drain to the X and Z copy gates; fvf: M1/MI's drain to the sink M2)
+* the common-centroid pair; rep: M17/M18's drain to M15 and M16's filter; cci2: the fast pair's output
+* to the regulated common gate; cci2r: the follower's drain to the X and Z copy gates; fvf: M1/MI's
+* drain to the sink M2)
 Cw_cci1  cci1_d  VSS 10f
 Cw_core  core_d  VSS 10f
 Cw_rep   rep_d   VSS 10f
