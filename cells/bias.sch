@@ -144,4 +144,4 @@ C {lab_pin.sym} 220 930 0 1 {name=l30 sig_type=std_logic lab=NC}
 C {lab_pin.sym} 180 960 0 0 {name=l31 sig_type=std_logic lab=NC}
 C {lab_pin.sym} 220 990 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 960 0 1 {name=l33 sig_type=std_logic lab=VSS}
-T {NC = Vt+2Vov, gate of the NMOS cascodes} 290 940 0 0 0.2 0.2 {}
+T {NC = Vt+2Vov, gate of the NMOS cascodes; 0.5/3: NC high enough that the first conveyor's X and ZR sinks keep 50 mV over VDSAT at ff_hot, yet their cascodes keep it at ss_cold} 290 940 0 0 0.2 0.2 {}
