@@ -1,10 +1,16 @@
 # dahtia: build and sign-off.
 #
-#   make            netlist every leaf schematic cells/NAME.sch into build/NAME.spice
+#   make            the Python packages (requirements.txt) into .venv, and netlist every
+#                   leaf schematic cells/NAME.sch into build/NAME.spice; draw the core's layout
+#                   (make layout: layout/core.tcl in Magic writes build/layout/core.gds)
+#   make layout-png docs/img/core_layout.png from that GDS (layout/core_png.py, KLayout)
 #   make test       the project's own tests (pytest)
 #   make signoff    signoff run on each configuration in signoff/ (the included
 #                   *.limits.toml files are not configurations of their own)
-#   make crossings  the benches at the crossings outside the locked corners (tools/crossings.py)
+#   make crossings  the benches at the crossings outside the locked corners (tools/crossings.py):
+#                   docs/crossings.md
+#   make mismatch300  the mismatch bench with 300 samples at the top setting at ss_cold and ff_hot
+#                   (outside CI, minutes): docs/mismatch300.md (tools/mismatch300.py)
 #   make datasheet  docs/datasheet.md and docs/img/ from the last whole signoff run (tools/datasheet.py)
 #   make clean      remove build/
 #
@@ -16,8 +22,14 @@ PDK      ?= sky130A
 export PDK_ROOT PDK
 
 XSCHEM   ?= xschem
-PYTHON   ?= python3
 SIGNOFF  ?= signoff
+# Every script, test and tool runs on the project's virtual environment (.venv, made by
+# `make` from requirements.txt, gitignored): Debian's python3 refuses a pip install of its
+# own (externally managed). It is named by its relative path only, so a copy of the project
+# (signoff plants each fault in one and runs `make` there) uses the copy's own.
+SYSPYTHON ?= python3
+VENV     := .venv
+PYTHON   := $(VENV)/bin/python
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
 # top_is_subckt: the netlist is a real .subckt (without it xschem comments out the
@@ -31,11 +43,30 @@ CELLS    := $(sort $(wildcard cells/*.sch))
 NETLISTS := $(patsubst cells/%.sch,build/%.spice,$(CELLS))
 CONFIGS  := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 
-.PHONY: all test signoff crossings datasheet clean
+.PHONY: all test signoff crossings mismatch300 datasheet clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: $(NETLISTS)
+all: $(VENV)/ready $(NETLISTS)
+
+# Debian keeps venv's pip (ensurepip) in python3-venv, and patch (the planted faults, their
+# test) is not in a base system: as root, apt-get brings the ones missing. The venv is made
+# again when its python does not run (a copy from another machine), and pip only installs
+# what is missing (no network once everything is there).
+$(VENV)/ready: requirements.txt
+	@need=""; \
+	 $(SYSPYTHON) -c 'import ensurepip, venv' 2>/dev/null || need="$$need python3-venv"; \
+	 command -v patch >/dev/null 2>&1 || need="$$need patch"; \
+	 if [ -n "$$need" ]; then \
+	   if [ "$$(id -u)" = 0 ] && command -v apt-get >/dev/null 2>&1; then \
+	     echo "apt-get install$$need"; \
+	     apt-get update -q </dev/null >/dev/null && \
+	     DEBIAN_FRONTEND=noninteractive apt-get install -y -q --no-install-recommends$$need </dev/null || exit 1; \
+	   else echo "missing:$$need (Debian packages): install them and run make again" >&2; exit 1; fi; \
+	 fi
+	@$(PYTHON) -c '' 2>/dev/null || { rm -rf $(VENV) && echo "$(SYSPYTHON) -m venv $(VENV)" && $(SYSPYTHON) -m venv $(VENV); }
+	$(PYTHON) -m pip install -q --disable-pip-version-check --no-input -r requirements.txt </dev/null
+	@touch $@
 
 # A netlist is complete when it holds the cell's own .subckt with its ports, no
 # symbol was missing (xschem then writes "IS MISSING" and still exits 0), and every
@@ -64,7 +95,7 @@ build/%.spice: cells/%.sch $$(wildcard cells/$$*.sym) | build
 build:
 	mkdir -p build
 
-test:
+test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration is run, then the target fails if any did not end in PASS or OPEN.
@@ -79,8 +110,41 @@ clean:
 	rm -rf build
 
 crossings: all
-	$(PYTHON) tools/crossings.py
+	$(PYTHON) tools/crossings.py --doc docs/crossings.md
+
+# A record, not a gate: signoff sim exits 1 when a row misses (the page records that too), so only a
+# worse exit stops the target; the summary fails when a run folder or a value is missing.
+MISMATCH300_CORNERS ?= ss_cold ff_hot
+MISMATCH300_FLAGS   ?=
+mismatch300: all
+	@for c in $(MISMATCH300_CORNERS); do \
+	  echo "== $(SIGNOFF) sim signoff/dahtia.toml mismatch --corner $$c --samples 300 --at hs=1 --at vctrl=1.0"; \
+	  $(SIGNOFF) sim signoff/dahtia.toml mismatch --corner $$c --samples 300 --at hs=1 --at vctrl=1.0 \
+	    $(MISMATCH300_FLAGS) --out build/mismatch300/$$c </dev/null; \
+	  rc=$$?; [ $$rc -le 1 ] || exit $$rc; \
+	done
+	$(PYTHON) tools/mismatch300.py --samples 300 --out docs/mismatch300.md \
+	  $(foreach c,$(MISMATCH300_CORNERS),$(c)=build/mismatch300/$(c))
 
 datasheet: all
 	$(SIGNOFF) sim signoff/dahtia.toml range
 	$(PYTHON) tools/datasheet.py
+
+# The drawn core: one Magic script (the kit's device generators, painted wiring) writes the GDS that
+# signoff/core.toml and signoff/dahtia.toml read, so `make` draws it too. Magic exits 0 even when its
+# script stops on an error: the GDS is removed first and must be there afterwards.
+MAGIC    ?= magic
+KLAYOUT  ?= klayout
+MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+.PHONY: layout layout-png
+all: build/layout/core.gds
+layout: build/layout/core.gds
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >build/layout/core.log 2>&1 \
+	  || { tail -20 build/layout/core.log >&2; exit 1; }
+	@test -s $@ || { tail -20 build/layout/core.log >&2; echo "magic wrote no $@" >&2; exit 1; }
+layout-png: build/layout/core.gds
+	$(KLAYOUT) -zz -r layout/core_png.py -rd gds=$< \
+	  -rd lyp=$(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp -rd png=docs/img/core_layout.png

@@ -2,6 +2,7 @@
 * pd_bias_err_mv: |V(IN) - VREF| in mV, the larger of dark and the setting's full-scale DC photocurrent
 *   (full scale: the photocurrent that moves OUT by 300 mV, from the sample's own transimpedance)
 * tz_dev_db: the sample's low-frequency transimpedance less the mismatch-free one
+* d7_offset_mv: V(D7) - V(VC2) of the sample in the dark, in mV: the second conveyor's offset (design review 10)
 .param vdd=1.8 hs=1 vctrl=1.0 ipd=0
 .include ../netlist/dahtia.spice
 Vdd   VDD 0 {vdd}
@@ -22,6 +23,8 @@ set num_threads=1
 op
 let e = abs(v(in) - 0.9)*1e3
 set e_dark = $&e
+let d7o = (v(xdut.xo.d7) - v(xdut.xo.vc2))*1e3
+set d7_off = $&d7o
 ac dec 5 1k 100k
 meas ac tzm find vm(out) at=10k
 let tzs = db(tzm)
@@ -45,5 +48,6 @@ if $e_fs > $e_dark
 end
 echo "pd_bias_err_mv = $&pd_bias_err_mv"
 echo "tz_dev_db = $&tz_dev_db"
+echo "d7_offset_mv = $d7_off"
 .endc
 .end

@@ -1,6 +1,8 @@
-* noise: input-referred current noise at 1 MHz, from .noise on the whole receiver
-* Also prints the share of the output noise at 1 MHz that the converter's res_high_po load makes
-* (res_high_po is a plain R model with thermal noise in ngspice; this shows that it contributes).
+* noise: input-referred current noise at 1 MHz, from .noise on the whole receiver (in_pa_rthz).
+* Also prints load_noise_share_pct, the share of the output noise power at 1 MHz that the converter's
+* res_high_po load xdut.xo.xcvc.xr makes (the kit's subcircuit: rhead and rbody, each a plain R model with
+* thermal noise in ngspice), from .noise's per-device contributions: it must be above zero, or the
+* load's noise is not simulated and the deck stops. A renamed load is an ngspice error, never a zero.
 .param vdd=1.8 hs=1 vctrl=1.0
 .include ../netlist/dahtia.spice
 Vdd   VDD 0 {vdd}
@@ -29,5 +31,12 @@ end
 let in_pa_rthz = inoise_spectrum[k]*1e12
 let on_tot = onoise_spectrum[k]
 echo "in_pa_rthz = $&in_pa_rthz"
+let on_load = sqrt(onoise_r.xdut.xo.xcvc.xr.rbody[k]^2 + onoise_r.xdut.xo.xcvc.xr.rhead[k]^2)
+let load_noise_share_pct = 100*on_load^2/on_tot^2
+if load_noise_share_pct <= 0
+  echo "error: the converter load xdut.xo.xcvc.xr makes no noise in .noise"
+  quit 1
+end
+echo "load_noise_share_pct = $&load_noise_share_pct"
 .endc
 .end

@@ -21,7 +21,7 @@ C {iopin.sym} -300 400 0 0 {name=p11 lab=PB}
 C {iopin.sym} -300 440 0 0 {name=p12 lab=PC}
 C {iopin.sym} -300 480 0 0 {name=p13 lab=CCI1_D}
 C {iopin.sym} -300 520 0 0 {name=p14 lab=CCI1_G}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1a
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=M1a
 L=4
 W=2
 nf=1
@@ -30,15 +30,15 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 220 -30 0 1 {name=l1 sig_type=std_logic lab=DA}
 C {lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=X}
 C {lab_pin.sym} 220 30 0 1 {name=l3 sig_type=std_logic lab=TL}
 C {lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {sense pair: L=4 at 0.5 uA keeps gm ~10 uS: with the 3.2 pF Miller cap the hold loop is slow, and IN's impedance does not peak} 290 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M1b
+T {sense pair: L=4 at 0.5 uA keeps gm ~10 uS: with the 3.2 pF Miller cap the hold loop is slow, and IN's impedance does not peak; low Vt lifts the tail node (VREF - VGS) so the tail keeps 50 mV over VDSAT at ss_cold} 290 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 0 0 0 {name=M1b
 L=4
 W=2
 nf=1
@@ -47,7 +47,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 920 -30 0 1 {name=l5 sig_type=std_logic lab=CCI1_D}
@@ -108,8 +108,9 @@ C {lab_pin.sym} 220 480 0 1 {name=l20 sig_type=std_logic lab=VDD}
 T {mirror load, output side: drives the X and Z gates through the loop break} 290 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 480 0 0 {name=Cc model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 450 0 1 {name=l21 sig_type=std_logic lab=X}
-C {lab_pin.sym} 900 510 0 1 {name=l22 sig_type=std_logic lab=CCI1_D}
+C {lab_pin.sym} 900 510 0 1 {name=l22 sig_type=std_logic lab=CCI1_G}
 T {3.2 pF Miller: above C_IN, so the sense pair's noise reaches Z attenuated by C_IN/Cc} 990 460 0 0 0.2 0.2 {}
+T {Cc on the gate side of the loop break: the opened loop holds no Miller loop of its own, so its return ratio is open-loop stable} 990 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 720 0 0 {name=MX0
 L=0.5
 W=8

@@ -260,11 +260,3 @@ C {lab_pin.sym} 180 1680 0 0 {name=l56 sig_type=std_logic lab=REP_G}
 C {lab_pin.sym} 220 1710 0 1 {name=l57 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 1680 0 1 {name=l58 sig_type=std_logic lab=VSS}
 T {0.85 pF: slows the replica loop (it carries only DC) and filters its noise} 290 1660 0 0 0.2 0.2 {}
-C {capa.sym} 900 1680 0 0 {name=Cw1
-m=1
-value=5f
-footprint=1206
-device="estimated wire load"}
-C {lab_pin.sym} 900 1650 0 1 {name=l59 sig_type=std_logic lab=VG8}
-C {lab_pin.sym} 900 1710 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {estimated wire load} 990 1660 0 0 0.2 0.2 {}

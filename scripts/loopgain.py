@@ -1,20 +1,32 @@
 #!/usr/bin/env python3
-"""Phase margin of each local feedback loop by Tian's method: the ``stab`` bench's post script.
+"""DC gain and phase margin of each local feedback loop by Tian's method: the ``stab`` bench's post script.
 
 Usage (run by signoff in the project root, after each deck run)::
 
-    python3 scripts/loopgain.py [--dir DIR] NAME [NAME ...]
-    python3 scripts/loopgain.py 'stab_*.txt'          # a glob in the run folder
+    .venv/bin/python scripts/loopgain.py --min-dc-db F [--dir DIR] NAME [NAME ...]
+    .venv/bin/python scripts/loopgain.py --min-dc-db F 'stab_*.txt'   # a glob in the run folder
 
 For each loop NAME it reads ``$SIGNOFF_DIR/stab_NAME.txt`` and prints, in the order
-given::
+given, for a loop whose DC return ratio reaches the floor F (dB)::
 
     # NAME: pm X deg at fu Y MHz, dc gain Z dB
     pm_deg = X
+    loop_dc_db = Z
 
-(only ``name = number`` lines are figures).  The figures are printed only when every
-loop could be measured; otherwise the loops that failed are marked ``# NAME: FAILED``,
-each reason goes to stderr and the exit code is 2 (a check that can't run fails).
+and for a loop below the floor (a dead loop, with or without a unity crossing) no margin,
+only the figure that fails the floor row::
+
+    # NAME: dc gain Z dB, below the floor of F dB: the loop does not hold its node; no margin read
+    loop_dc_db = Z
+
+(only ``name = number`` lines are figures; a loop below the floor gets its figure whatever
+its phase, since it fails the floor row either way).  The figures are printed only when
+every loop could be measured; otherwise the loops that failed are marked ``# NAME: FAILED``,
+each reason goes to stderr and the exit code is 2 (a check that can't run fails).  A loop
+that reaches the floor fails so when its data are garbled, when T(0) is not positive real
+(positive feedback, or a sweep that does not start at DC), when its phase shows a
+right-half-plane pole of the opened loop (below), or when |T| does not fall through 1 in
+the sweep.
 
 Bench deck: the probe
 ---------------------
@@ -44,7 +56,8 @@ and the control section runs two AC analyses and writes the four complex vectors
     .endc
 
 (repeat the block per loop; the sweep must start low enough that T is at its DC value,
-and end above the unity-gain frequency).  Inside a subcircuit instance the names are
+and end above the unity-gain frequency).  Every loop of the block must pass through the
+cut: a local loop left whole in the opened circuit gives T poles of its own (see below).  Inside a subcircuit instance the names are
 hierarchical: ``alter v.xdut.vprobe_core acmag=1``, ``alter i.xdut.iprobe_core acmag=0``,
 ``v(xdut.core_g)``, ``i(v.xdut.vprobe_core)`` (checked with ngspice 45).
 
@@ -87,11 +100,33 @@ which way round the probe is put, as long as Iprobe and the measured voltage are
 + node of Vprobe.  The test tests/test_loopgain.py checks this against ngspice runs of
 loops of known T(s).
 
+DC gain: |T| at the lowest frequency, where T must lie within 10 degrees of the positive
+real axis (at most 0.15 dB short of its DC value); beyond 90 degrees the loop is positive
+feedback, in between the sweep starts above the loop's DC range: either way the script
+fails rather than report a figure.
+
 Phase margin: the unity-gain frequency fu is the first crossing of |T| = 1 from above
 (log-log interpolation between points); the phase of T is unwrapped from the lowest
-frequency, where T must lie within 45 degrees of the positive real axis (otherwise the
-loop is positive feedback, or the sweep starts too high: the script fails rather than
-report a margin); pm = 180 + phase(T(fu)), the phase at the crossing taken into (-360, 0].
+frequency; pm = 180 + phase(T(fu)), the phase at the crossing taken into (-360, 0].
+
+Right-half-plane poles of the opened loop
+-----------------------------------------
+Read so, the margin means something only if T itself is stable (Nyquist: with P open-loop
+poles in the right half plane the closed loop needs P counter-clockwise turns about -1,
+which no margin at one crossing shows).  A break placed inside a local loop (e.g. a Miller
+capacitor left on the driving side, closing a positive-feedback loop of its own through
+the amplifier) gives such poles, and its T can show a reassuring-looking margin at a
+crossing that means nothing.  Such a pole shows in the data: its magnitude falls like a
+pole's while its phase leads, by 2*atan(f/p) (up to 180 degrees each).  For a stable T the
+phase never leads the minimum phase that Bode's gain-phase relation gives for |T|
+
+    phi_min(w0) = (1/pi) * integral of d(ln|T|)/du * ln(coth(|u|/2)) du,   u = ln(w/w0)
+
+(zeros in the right half plane and delays only add lag).  The script evaluates it from
+the sampled |T| (ln|T| linear in u between points; the end slopes carried on beyond the
+sweep) and fails a loop whose unwrapped phase leads it by more than 45 degrees anywhere
+from DC up to where |T| first falls below 0.1.  The fix is then in the circuit: break the
+loop where the opened loop holds no loop of its own.
 """
 
 from __future__ import annotations
@@ -103,6 +138,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy.special import spence
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure_common import (  # noqa: E402
@@ -115,7 +151,10 @@ from measure_common import (  # noqa: E402
     signoff_dir,
 )
 
-MAX_DC_PHASE_DEG = 45.0
+MAX_DC_PHASE_DEG = 10.0     # T(lowest f) this close to the positive real axis: at DC
+POSITIVE_FEEDBACK_DEG = 90.0
+MAX_LEAD_DEG = 45.0         # phase lead over the minimum phase that shows an open-loop RHP pole
+LEAD_BAND = 0.1             # ... checked from DC up to where |T| first falls below this
 MIN_POINTS = 5
 SCALE_RTOL = 1e-6
 
@@ -132,14 +171,27 @@ class StabData:
 @dataclass
 class LoopResult:
     name: str
-    pm_deg: float
+    pm_deg: float            # NaN for a loop below the floor: no margin is read
     fu_hz: float
     dc_gain_db: float
     dc_phase_deg: float
+    floor_db: float | None = None
+
+    @property
+    def alive(self) -> bool:
+        return self.floor_db is None or self.dc_gain_db >= self.floor_db
 
     def info(self) -> str:
+        if not self.alive:
+            return (f"{self.name}: dc gain {self.dc_gain_db:.2f} dB, below the floor of {self.floor_db:g} dB: "
+                    "the loop does not hold its node; no margin read")
         return (f"{self.name}: pm {self.pm_deg:.2f} deg at fu {self.fu_hz / 1e6:.4g} MHz, "
                 f"dc gain {self.dc_gain_db:.2f} dB")
+
+    def figures(self) -> list[str]:
+        if not self.alive:
+            return [format_figure("loop_dc_db", self.dc_gain_db)]
+        return [format_figure("pm_deg", self.pm_deg), format_figure("loop_dc_db", self.dc_gain_db)]
 
 
 def read_stab(path) -> StabData:
@@ -175,8 +227,7 @@ def tian_loop_gain(v1, i1, v2, i2) -> np.ndarray:
     return t
 
 
-def phase_margin(freq, t, name: str = "loop", max_dc_phase: float = MAX_DC_PHASE_DEG) -> LoopResult:
-    """Phase margin of loop gain T(freq): see the module docstring for the definition."""
+def _checked(freq, t, name: str) -> tuple[np.ndarray, np.ndarray]:
     freq = np.asarray(freq, dtype=float)
     t = np.asarray(t, dtype=complex)
     if freq.shape != t.shape or freq.ndim != 1 or freq.size < 2:
@@ -184,18 +235,82 @@ def phase_margin(freq, t, name: str = "loop", max_dc_phase: float = MAX_DC_PHASE
     if not np.all(np.isfinite(t)):
         k = int(np.argmax(~np.isfinite(t)))
         raise MeasureError(f"{name}: loop gain is not finite at {freq[k]:.6g} Hz (1 - D = 0)")
-    mag = np.abs(t)
-    if np.any(mag == 0):
-        k = int(np.argmax(mag == 0))
+    if np.any(np.abs(t) == 0):
+        k = int(np.argmax(np.abs(t) == 0))
         raise MeasureError(f"{name}: loop gain is exactly zero at {freq[k]:.6g} Hz: is the probe in the loop?")
+    return freq, t
+
+
+def dc_gain(freq, t, name: str = "loop", max_dc_phase: float = MAX_DC_PHASE_DEG) -> tuple[float, float]:
+    """(|T| in dB, phase of T in degrees) at the lowest frequency, which must be at DC: T real
+    and positive there (module docstring)."""
+    freq, t = _checked(freq, t, name)
     phase0 = float(np.degrees(np.angle(t[0])))
-    dc_gain_db = float(20 * np.log10(mag[0]))
+    mag0 = float(np.abs(t[0]))
+    if abs(phase0) > POSITIVE_FEEDBACK_DEG:
+        raise MeasureError(
+            f"{name}: at the lowest frequency ({freq[0]:.6g} Hz) T = {mag0:.4g} at {phase0:.1f} deg: "
+            "positive feedback (T(0) is not positive): no figure reported"
+        )
     if abs(phase0) > max_dc_phase:
         raise MeasureError(
-            f"{name}: at the lowest frequency ({freq[0]:.6g} Hz) T = {mag[0]:.4g} at {phase0:.1f} deg, "
-            f"not within {max_dc_phase:g} deg of the positive real axis: positive feedback "
-            "(or the sweep starts above the loop's DC range): no phase margin reported"
+            f"{name}: at the lowest frequency ({freq[0]:.6g} Hz) T = {mag0:.4g} at {phase0:.1f} deg, "
+            f"not within {max_dc_phase:g} deg of the positive real axis: the sweep starts above the "
+            "loop's DC range (start it lower): no figure reported"
         )
+    return float(20 * np.log10(mag0)), phase0
+
+
+def _weight_integral(x: np.ndarray) -> np.ndarray:
+    """Integral from 0 to x of ln(coth(|u|/2)) du (odd in x):
+    sign(x) * (pi^2/4 + Li2(-exp(-|x|)) - Li2(exp(-|x|))), with Li2(z) = spence(1 - z)."""
+    e = np.exp(-np.abs(x))
+    return np.sign(x) * (np.pi ** 2 / 4 + spence(1.0 + e) - spence(1.0 - e))
+
+
+def minimum_phase_deg(freq, mag) -> np.ndarray:
+    """The phase (degrees) that Bode's gain-phase relation gives for the magnitude |T| sampled
+    at increasing frequencies freq: ln|T| taken linear in ln f between points, and the first
+    and last slopes carried on beyond the sweep (module docstring)."""
+    u = np.log(np.asarray(freq, dtype=float))
+    a = np.log(np.asarray(mag, dtype=float))
+    slope = np.diff(a) / np.diff(u)
+    g = _weight_integral(u[None, :] - u[:, None])     # row: w0, column: sample
+    half = np.pi ** 2 / 4
+    phi = (g[:, 1:] - g[:, :-1]) @ slope
+    phi += slope[0] * (g[:, 0] + half) + slope[-1] * (half - g[:, -1])
+    return np.degrees(phi / np.pi)
+
+
+def rhp_pole_check(freq, t, name: str = "loop", max_lead: float = MAX_LEAD_DEG) -> float:
+    """Fail a loop whose opened loop shows a right-half-plane pole: its unwrapped phase leads
+    the minimum phase of |T| by more than max_lead degrees from DC up to where |T| first falls
+    below LEAD_BAND (module docstring).  Returns the largest lead there (degrees)."""
+    freq, t = _checked(freq, t, name)
+    mag = np.abs(t)
+    phase = np.degrees(np.unwrap(np.angle(t)))
+    phase -= 360.0 * np.round(phase[0] / 360.0)
+    lead = phase - minimum_phase_deg(freq, mag)
+    low = np.nonzero(mag < LEAD_BAND)[0]
+    end = int(low[0]) if low.size else freq.size
+    if end == 0:
+        return 0.0
+    k = int(np.argmax(lead[:end]))
+    if lead[k] > max_lead:
+        raise MeasureError(
+            f"{name}: the phase of T leads the minimum phase of |T| by {lead[k]:.0f} deg at "
+            f"{freq[k]:.4g} Hz (|T| {20 * np.log10(mag[k]):.1f} dB): the opened loop has a "
+            "right-half-plane pole (a loop of its own left inside the break), so no margin read "
+            "at a crossing is a margin: break the loop where the opened loop holds no loop"
+        )
+    return float(lead[k])
+
+
+def phase_margin(freq, t, name: str = "loop", max_dc_phase: float = MAX_DC_PHASE_DEG) -> LoopResult:
+    """Phase margin of loop gain T(freq): see the module docstring for the definition."""
+    freq, t = _checked(freq, t, name)
+    dc_gain_db, phase0 = dc_gain(freq, t, name, max_dc_phase)
+    mag = np.abs(t)
     phase = np.degrees(np.unwrap(np.angle(t)))
     above = mag >= 1.0
     down = np.nonzero(above[:-1] & ~above[1:])[0]
@@ -223,13 +338,30 @@ def phase_margin(freq, t, name: str = "loop", max_dc_phase: float = MAX_DC_PHASE
     return LoopResult(name=name, pm_deg=180.0 + ph_w, fu_hz=fu, dc_gain_db=dc_gain_db, dc_phase_deg=phase0)
 
 
-def loop_from_file(path, name: str | None = None) -> LoopResult:
+def read_loop(freq, t, name: str = "loop", floor_db: float | None = None) -> LoopResult:
+    """A loop below floor_db (dB; None: no floor) gets its DC gain and no margin (pm_deg NaN),
+    whatever its phase: it fails the floor row either way, and a dead loop's T can be too small
+    for its phase to mean anything.  Any other loop gets the DC checks, the open-loop RHP check
+    and its phase margin."""
+    freq, t = _checked(freq, t, name)
+    dc_db = float(20 * np.log10(np.abs(t[0])))
+    if floor_db is not None and dc_db < floor_db:
+        return LoopResult(name=name, pm_deg=float("nan"), fu_hz=float("nan"), dc_gain_db=dc_db,
+                          dc_phase_deg=float(np.degrees(np.angle(t[0]))), floor_db=floor_db)
+    dc_gain(freq, t, name)
+    rhp_pole_check(freq, t, name)
+    r = phase_margin(freq, t, name=name)
+    r.floor_db = floor_db
+    return r
+
+
+def loop_from_file(path, name: str | None = None, floor_db: float | None = None) -> LoopResult:
     path = Path(path)
     name = name or loop_name(path)
     s = read_stab(path)
     t = tian_loop_gain(s.v1, s.i1, s.v2, s.i2)
     try:
-        return phase_margin(s.freq, t, name=name)
+        return read_loop(s.freq, t, name=name, floor_db=floor_db)
     except MeasureError as exc:
         raise MeasureError(f"{exc} [{path}]") from None
 
@@ -263,31 +395,37 @@ def expand(folder: Path, args: list[str]) -> list[tuple[str, Path]]:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description="phase margin of local loops from Tian-probe wrdata files (stab_NAME.txt)")
+    ap = argparse.ArgumentParser(description="DC gain and phase margin of local loops from Tian-probe wrdata files (stab_NAME.txt)")
     ap.add_argument("loops", nargs="*", help="loop names (reads stab_NAME.txt), file names, or globs such as 'stab_*.txt'")
+    ap.add_argument("--min-dc-db", type=float, required=True,
+                    help="the floor of the DC return ratio in dB (the loop_alive row's min): a loop "
+                         "below it gets its loop_dc_db figure and no margin")
     ap.add_argument("--dir", default=None, help="run folder (default $SIGNOFF_DIR)")
     args = ap.parse_args(argv)
     if not args.loops:
         raise MeasureError("no loop given: name the loops (e.g. cci1 core) or a glob such as 'stab_*.txt'")
+    if not (np.isfinite(args.min_dc_db) and args.min_dc_db > 0):
+        raise MeasureError(f"--min-dc-db {args.min_dc_db:g}: a floor at or below 0 dB cannot tell a live loop")
     folder = signoff_dir(args.dir)
-    results: list[LoopResult] = []
+    names: list[str] = []
+    results: list[LoopResult | None] = []
     errors: list[str] = []
     for name, path in expand(folder, args.loops):
+        names.append(name)
         try:
-            results.append(loop_from_file(path, name=name))
+            results.append(loop_from_file(path, name=name, floor_db=args.min_dc_db))
         except MeasureError as exc:
             errors.append(str(exc))
-            results.append(LoopResult(name=name, pm_deg=float("nan"), fu_hz=float("nan"),
-                                      dc_gain_db=float("nan"), dc_phase_deg=float("nan")))
+            results.append(None)
     if errors:
         # No figure at all when a loop can't be measured: a partial set must not pass.
-        for r in results:
-            print_info(r.info() if np.isfinite(r.pm_deg) else f"{r.name}: FAILED")
+        for name, r in zip(names, results):
+            print_info(r.info() if r is not None else f"{name}: FAILED")
         raise MeasureError(f"{len(errors)} loop(s) could not be measured:\n  " + "\n  ".join(errors))
     lines = []
     for r in results:
         lines.append(f"# {r.info()}")
-        lines.append(format_figure("pm_deg", r.pm_deg))
+        lines.extend(r.figures())
     print("\n".join(lines))
     return 0
 

@@ -3,8 +3,10 @@
 
 Usage (run by signoff in the project root, after each deck run)::
 
-    python3 scripts/step.py --t0 T0 [--edge 1e-9] [--file step_out.txt ...]
-                            [--min-step 1e-3] [--pre SECONDS] [--dir DIR]
+    .venv/bin/python scripts/step.py --rise-at T_RISE --fall-at T_FALL [--edge 1e-9]
+                                     [--file step_out.txt] [--min-step 1e-3] [--dir DIR]
+    .venv/bin/python scripts/step.py --t0 T0 [--edge 1e-9] [--file step_out.txt ...]
+                                     [--min-step 1e-3] [--pre SECONDS] [--dir DIR]
 
 Input: ``$SIGNOFF_DIR/step_out.txt`` (``--dir`` overrides $SIGNOFF_DIR), written by the
 deck with::
@@ -13,6 +15,25 @@ deck with::
     * Iph 0 in pwl(0 {i0} 2u {i0} 2.001u {i1})
     tran 0.1n 6u
     wrdata step_out.txt v(out)        $ exactly one real vector: columns time, v(out)
+
+Both ways (``--rise-at``, ``--fall-at``; the ``step`` bench): one record in which the
+photocurrent rises at T_RISE and falls back at T_FALL, e.g.
+``pwl(0 0 300n 0 301n {istep} 1.5u {istep} 1.501u 0)``.  The output rises with the
+photocurrent, so the edge at T_RISE must move it up and the one at T_FALL down: a record
+that moves the other way at either edge (a swapped edge, an inverted output) fails.  The
+record is cut in two pieces of the same shape: the rising piece runs from the record's
+start to T_FALL, and the falling piece is as long and starts as far before T_FALL as the
+record starts before T_RISE; each is measured as a single step (below).  Printed, the
+rising step first::
+
+    # rising step (photocurrent up at T_RISE): the two figures below
+    # step: step_out.txt: rising ... mV (...), overshoot ... %, 50 % delay ... ns
+    overshoot_pct = X
+    delay50_ns = Y
+    # falling step (photocurrent down at T_FALL): the two figures below
+    # step: step_out.txt: falling ... mV (...), overshoot ... %, 50 % delay ... ns
+    overshoot_pct = X
+    delay50_ns = Y
 
 Before t0 the output sits settled at its initial level; the record must end settled at
 its final level.  Definitions:
@@ -27,8 +48,9 @@ its final level.  Definitions:
 * ``delay50_ns`` = time from the input's 50 % point (t0 + edge/2) to the output's first
   crossing of (initial + final)/2 after t0, in ns (linear interpolation between points).
 
-Several ``--file`` options (e.g. a rising and a falling record of the same setting) are
-measured each, and the worst is printed: the largest overshoot and the largest delay.
+With ``--t0`` (a single step a record), several ``--file`` options (e.g. a rising and a
+falling record of the same setting) are measured each, and the worst is printed: the
+largest overshoot and the largest delay.
 
 Fails (non-zero exit, reason on stderr) when a file is missing, empty or garbled, when
 there is no record before t0, or when |final - initial| is below ``--min-step``
@@ -49,6 +71,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure_common import (  # noqa: E402
     MeasureError,
     check_time_axis,
+    format_figure,
     print_figure,
     print_info,
     read_wrdata,
@@ -139,6 +162,46 @@ def step_from_file(path, t0: float, edge: float = 1e-9, min_step: float = DEFAUL
                              pre=pre, source=str(path))
 
 
+def both_ways_from_samples(t, y, t_rise: float, t_fall: float, edge: float = 1e-9,
+                           min_step: float = DEFAULT_MIN_STEP_V,
+                           source: str = "data") -> tuple[StepResult, StepResult]:
+    """The rising and the falling step of one record in which the photocurrent rises at
+    t_rise and falls back at t_fall (module docstring): (rising, falling).  The output must
+    rise at t_rise and fall at t_fall."""
+    t, y = check_time_axis(np.asarray(t, float), np.asarray(y, float), source)
+    t_first, t_last = float(t[0]), float(t[-1])
+    if not (t_first < t_rise and t_rise + edge < t_fall and t_fall + edge < t_last):
+        raise MeasureError(
+            f"{source}: need record start < rise ({t_rise:.6g} s) < rise + edge < fall ({t_fall:.6g} s) "
+            f"< fall + edge < record end; the record runs {t_first:.6g} s to {t_last:.6g} s"
+        )
+    lead = t_rise - t_first
+    span = t_fall - t_first
+    b0 = t_fall - lead
+    if b0 + span > t_last * (1 + 1e-12):
+        raise MeasureError(
+            f"{source}: the record ends at {t_last:.6g} s, before the falling step has had as long to "
+            f"settle as the rising one ({t_fall - t_rise:.6g} s after its edge: to {b0 + span:.6g} s)"
+        )
+    a = t <= t_fall
+    b = t >= b0
+    rise = step_from_samples(t[a], y[a], t0=t_rise, edge=edge, min_step=min_step,
+                             source=f"{source} (rising step at {t_rise:.6g} s)")
+    fall = step_from_samples(t[b], y[b], t0=t_fall, edge=edge, min_step=min_step,
+                             source=f"{source} (falling step at {t_fall:.6g} s)")
+    if rise.step <= 0:
+        raise MeasureError(
+            f"{source}: the output falls by {-1e3 * rise.step:.4g} mV at {t_rise:.6g} s, where the "
+            "photocurrent rises and the output must rise: a swapped edge or an inverted output"
+        )
+    if fall.step >= 0:
+        raise MeasureError(
+            f"{source}: the output rises by {1e3 * fall.step:.4g} mV at {t_fall:.6g} s, where the "
+            "photocurrent falls back and the output must fall: a swapped edge or an inverted output"
+        )
+    return rise, fall
+
+
 def worst(results: list[StepResult]) -> tuple[float, float]:
     """The worst of several records: the largest overshoot and the largest delay."""
     if not results:
@@ -146,9 +209,19 @@ def worst(results: list[StepResult]) -> tuple[float, float]:
     return max(r.overshoot_pct for r in results), max(r.delay50_ns for r in results)
 
 
+def describe(r: StepResult, name: str) -> str:
+    return (f"step: {name}: {'rising' if r.step > 0 else 'falling'} {1e3 * r.step:.4g} mV "
+            f"({r.initial:.6g} V -> {r.final:.6g} V), overshoot {r.overshoot_pct:.3f} %, "
+            f"50 % delay {r.delay50_ns:.4g} ns")
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="overshoot and 50%% delay of a wrdata step record")
-    ap.add_argument("--t0", type=float, required=True, help="time the input step starts, s")
+    ap.add_argument("--t0", type=float, default=None, help="time the input step starts, s (a single step a record)")
+    ap.add_argument("--rise-at", type=float, default=None,
+                    help="both ways: time the photocurrent rises, s (the output must rise)")
+    ap.add_argument("--fall-at", type=float, default=None,
+                    help="both ways: time the photocurrent falls back, s (the output must fall)")
     ap.add_argument("--edge", type=float, default=1e-9, help="input edge: full 0..100 %% ramp time of the input, s (default 1e-9)")
     ap.add_argument("--file", action="append", default=None,
                     help="wrdata file in the run folder (default step_out.txt); repeat for several records: the worst is printed")
@@ -156,18 +229,39 @@ def main(argv=None) -> int:
     ap.add_argument("--pre", type=float, default=None, help="length of the pre-t0 averaging window, s (default: last 10%% of the time before t0)")
     ap.add_argument("--dir", default=None, help="run folder (default $SIGNOFF_DIR)")
     args = ap.parse_args(argv)
+    both = args.rise_at is not None or args.fall_at is not None
+    if both:
+        if args.t0 is not None or args.rise_at is None or args.fall_at is None:
+            raise MeasureError("give --rise-at and --fall-at together (both ways), or --t0 alone (one step)")
+        if args.pre is not None:
+            raise MeasureError("--pre applies to --t0 only")
+        if args.file is not None and len(args.file) != 1:
+            raise MeasureError("both ways reads one record: give at most one --file")
+    elif args.t0 is None:
+        raise MeasureError("give --t0 (one step a record) or --rise-at and --fall-at (both ways)")
     folder = signoff_dir(args.dir)
     files = args.file or ["step_out.txt"]
+    if both:
+        path = resolve(folder, files[0])
+        wd = read_wrdata(path, ncols=2, min_rows=3)
+        rise, fall = both_ways_from_samples(wd.column(0), wd.column(1), args.rise_at, args.fall_at,
+                                            edge=args.edge, min_step=args.min_step, source=str(path))
+        lines = [f"# rising step (photocurrent up at {args.rise_at * 1e9:.6g} ns): the two figures below",
+                 f"# {describe(rise, path.name)}",
+                 format_figure("overshoot_pct", rise.overshoot_pct),
+                 format_figure("delay50_ns", rise.delay50_ns),
+                 f"# falling step (photocurrent down at {args.fall_at * 1e9:.6g} ns): the two figures below",
+                 f"# {describe(fall, path.name)}",
+                 format_figure("overshoot_pct", fall.overshoot_pct),
+                 format_figure("delay50_ns", fall.delay50_ns)]
+        print("\n".join(lines))
+        return 0
     results = []
     for name in files:
         path = resolve(folder, name)
         r = step_from_file(path, t0=args.t0, edge=args.edge, min_step=args.min_step, pre=args.pre)
         results.append(r)
-        print_info(
-            f"step: {path.name}: {'rising' if r.step > 0 else 'falling'} {1e3 * r.step:.4g} mV "
-            f"({r.initial:.6g} V -> {r.final:.6g} V), overshoot {r.overshoot_pct:.3f} %, "
-            f"50 % delay {r.delay50_ns:.4g} ns"
-        )
+        print_info(describe(r, path.name))
     overshoot, delay = worst(results)
     print_figure("overshoot_pct", overshoot)
     print_figure("delay50_ns", delay)

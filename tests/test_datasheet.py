@@ -44,3 +44,16 @@ def test_worst_picks_by_value_in_both_orders(tmp_path):
     assert ds.worst(ds.rows(good), "thd", min)[:2] == (-46.4, "tt")
     with pytest.raises(ds.DatasheetError):
         ds.worst(ds.rows(good), "noise", max)
+
+
+def test_figure_lists_keep_every_value_of_a_name(tmp_path):
+    log = tmp_path / "post.log"
+    log.write_text("# rising step\novershoot_pct = 4.8\ndelay50_ns = 14.4\n# falling step\n"
+                   "overshoot_pct = 5.0\ndelay50_ns = 14.8\n")
+    vals = ds.figure_lists(log)
+    assert vals == {"overshoot_pct": [4.8, 5.0], "delay50_ns": [14.4, 14.8]}
+    assert max(vals["overshoot_pct"]) == 5.0      # the worse of the two directions, in either order
+    log.write_text("overshoot_pct = 5.0\novershoot_pct = 4.8\n")
+    assert max(ds.figure_lists(log)["overshoot_pct"]) == 5.0
+    with pytest.raises(ds.DatasheetError):
+        ds.figure_lists(tmp_path / "nothing.log")

@@ -2,12 +2,15 @@
 
 from __future__ import annotations
 
+import re
+import tomllib
+
 import numpy as np
 import pytest
 from scipy.optimize import brentq
 
 import step
-from measure_common import MeasureError
+from measure_common import MeasureError, read_wrdata
 
 T0 = 1e-6
 EDGE = 1e-9
@@ -214,3 +217,195 @@ def test_ngspice_rc_ramp_responses(tmp_path, tools):
         res = tools.run_script("step.py", args, tmp_path)
         assert res.returncode == 0, res.stderr
         assert dict(tools.figures(res.stdout))["delay50_ns"] == pytest.approx(ramp_delay(20e-9) * 1e9, abs=0.02)
+
+
+# ---- both ways: one record that rises at T_RISE and falls back at T_FALL (the step bench) ----
+
+T_RISE, T_FALL = 300e-9, 1.5e-6
+
+
+def both_ways_axis(t_end=2.7e-6, seed=20):
+    """Non-uniform steps, fine after each edge and a point on each edge, like a simulator's
+    (which keeps a breakpoint at every corner of a pwl source)."""
+    rng = np.random.default_rng(seed)
+    coarse = np.cumsum(rng.uniform(1e-9, 5e-9, size=3000))
+    fine = np.concatenate([t0 + np.cumsum(rng.uniform(0.01e-9, 0.1e-9, size=3000)) for t0 in (T_RISE, T_FALL)])
+    t = np.unique(np.concatenate(([0.0, T_RISE, T_FALL], coarse, fine)))
+    t = t[t < t_end]
+    return np.append(t, t_end)
+
+
+def shifted(resp, t, t0):
+    """A unit response written for a step at T0, moved to start at t0."""
+    return resp(t - (t0 - T0))
+
+
+def up_and_down(t, up, down, base=0.3, size=0.1):
+    """The output of the bench: base, +size from T_RISE with the unit response up, back by size from
+    T_FALL with the unit response down."""
+    return base + size * shifted(up, t, T_RISE) - size * shifted(down, t, T_FALL)
+
+
+UNDERDAMPED = lambda zeta, wn: (lambda t: second_order(t, zeta, wn))
+LAG = lambda tau: (lambda t: first_order(t, tau))
+
+
+def os_of(zeta):
+    return 100 * np.exp(-np.pi * zeta / np.sqrt(1 - zeta**2))
+
+
+def delay_of_second_order(zeta, wn):
+    t50 = brentq(lambda x: second_order(np.array([T0 + x]), zeta, wn)[0] - 0.5, 1e-12, 50e-9)
+    return (t50 - EDGE / 2) * 1e9
+
+
+@pytest.mark.parametrize("rising_rings", [True, False])
+def test_both_ways_known_answers_in_either_direction(rising_rings):
+    """Unequal responses each way, and each swapped over: the rising figures must be the rising
+    step's, the falling ones the falling step's."""
+    wn, tau = 2 * np.pi * 25e6, 15e-9
+    ring, lag = UNDERDAMPED(0.5, wn), LAG(tau)
+    t = both_ways_axis()
+    y = up_and_down(t, ring, lag) if rising_rings else up_and_down(t, lag, ring)
+    rise, fall = step.both_ways_from_samples(t, y, T_RISE, T_FALL, EDGE)
+    ring_os, ring_delay = os_of(0.5), delay_of_second_order(0.5, wn)
+    lag_delay = (tau * np.log(2) - EDGE / 2) * 1e9
+    r_os, r_d, f_os, f_d = ((ring_os, ring_delay, 0.0, lag_delay) if rising_rings
+                            else (0.0, lag_delay, ring_os, ring_delay))
+    assert rise.step == pytest.approx(0.1, abs=1e-6) and fall.step == pytest.approx(-0.1, abs=1e-6)
+    assert rise.overshoot_pct == pytest.approx(r_os, abs=0.05)
+    assert fall.overshoot_pct == pytest.approx(f_os, abs=0.05)
+    assert rise.delay50_ns == pytest.approx(r_d, abs=0.01)
+    assert fall.delay50_ns == pytest.approx(f_d, abs=0.01)
+
+
+@pytest.mark.parametrize("which", ["both", "first", "second"])
+def test_swapped_edge_is_caught(which):
+    t = both_ways_axis(seed=21)
+    lag = LAG(10e-9)
+    up = 0.3 + 0.1 * shifted(lag, t, T_RISE)
+    if which == "both":          # falls at T_RISE and rises back at T_FALL
+        y = 0.4 - 0.1 * shifted(lag, t, T_RISE) + 0.1 * shifted(lag, t, T_FALL)
+        match = "falls by 100 mV at 3e-07 s"
+    elif which == "first":       # falls at T_RISE and again at T_FALL
+        y = 0.4 - 0.1 * shifted(lag, t, T_RISE) - 0.1 * shifted(lag, t, T_FALL)
+        match = "falls by 100 mV at 3e-07 s"
+    else:                        # rises at T_RISE and again at T_FALL
+        y = up + 0.1 * shifted(lag, t, T_FALL)
+        match = "rises by 100 mV at 1.5e-06 s"
+    with pytest.raises(MeasureError, match=match):
+        step.both_ways_from_samples(t, y, T_RISE, T_FALL, EDGE)
+
+
+def test_both_ways_needs_time_to_settle_after_the_fall():
+    t = both_ways_axis(t_end=2.2e-6, seed=22)
+    y = up_and_down(t, LAG(10e-9), LAG(10e-9))
+    with pytest.raises(MeasureError, match="before the falling step has had as long to settle"):
+        step.both_ways_from_samples(t, y, T_RISE, T_FALL, EDGE)
+
+
+def test_both_ways_edges_in_order():
+    t = both_ways_axis(seed=23)
+    y = up_and_down(t, LAG(10e-9), LAG(10e-9))
+    with pytest.raises(MeasureError, match="need record start < rise"):
+        step.both_ways_from_samples(t, y, T_FALL, T_RISE, EDGE)
+
+
+def test_both_ways_return_too_small_fails():
+    t = both_ways_axis(seed=24)
+    y = 0.3 + 0.1 * shifted(LAG(10e-9), t, T_RISE) - 0.5e-3 * shifted(LAG(10e-9), t, T_FALL)
+    with pytest.raises(MeasureError, match="below the 1 mV floor"):
+        step.both_ways_from_samples(t, y, T_RISE, T_FALL, EDGE)
+
+
+@pytest.mark.parametrize("rising_rings", [True, False])
+def test_cli_both_ways_prints_rising_then_falling(tmp_path, tools, rising_rings):
+    wn, tau = 2 * np.pi * 25e6, 15e-9
+    t = both_ways_axis(seed=25)
+    ring, lag = UNDERDAMPED(0.5, wn), LAG(tau)
+    y = up_and_down(t, ring, lag) if rising_rings else up_and_down(t, lag, ring)
+    tools.write_wrdata(tmp_path / "step_out.txt", [t, y])
+    res = tools.run_script("step.py", ["--rise-at", "300e-9", "--fall-at", "1.5e-6"], tmp_path)
+    assert res.returncode == 0, res.stderr
+    figs = tools.figures(res.stdout)
+    assert [n for n, _ in figs] == ["overshoot_pct", "delay50_ns", "overshoot_pct", "delay50_ns"]
+    os_rise, os_fall = figs[0][1], figs[2][1]
+    expected = (os_of(0.5), 0.0) if rising_rings else (0.0, os_of(0.5))
+    assert (os_rise, os_fall) == pytest.approx(expected, abs=0.05)
+    lines = res.stdout.splitlines()
+    assert lines[0].startswith("# rising step (photocurrent up at 300 ns)")
+    assert lines[1].startswith("# step: step_out.txt: rising 100 mV")
+    assert lines[4].startswith("# falling step (photocurrent down at 1500 ns)")
+    assert lines[5].startswith("# step: step_out.txt: falling -100 mV")
+
+
+@pytest.mark.parametrize("args, message", [
+    (["--rise-at", "300e-9"], "together"),
+    (["--fall-at", "1.5e-6"], "together"),
+    (["--t0", "300e-9", "--rise-at", "300e-9", "--fall-at", "1.5e-6"], "together"),
+    (["--rise-at", "300e-9", "--fall-at", "1.5e-6", "--file", "a.txt", "--file", "b.txt"], "one record"),
+    ([], "give --t0"),
+])
+def test_cli_both_ways_option_errors(tmp_path, tools, args, message):
+    t = both_ways_axis(seed=26)
+    tools.write_wrdata(tmp_path / "step_out.txt", [t, up_and_down(t, LAG(10e-9), LAG(10e-9))])
+    res = tools.run_script("step.py", args, tmp_path)
+    assert res.returncode != 0
+    assert message in res.stderr
+    assert tools.figures(res.stdout) == []
+
+
+def test_cli_both_ways_swapped_record_prints_nothing(tmp_path, tools):
+    t = both_ways_axis(seed=27)
+    lag = LAG(10e-9)
+    tools.write_wrdata(tmp_path / "step_out.txt",
+                       [t, 0.4 - 0.1 * shifted(lag, t, T_RISE) + 0.1 * shifted(lag, t, T_FALL)])
+    res = tools.run_script("step.py", ["--rise-at", "300e-9", "--fall-at", "1.5e-6"], tmp_path)
+    assert res.returncode != 0
+    assert "swapped edge" in res.stderr
+    assert tools.figures(res.stdout) == []
+
+
+def test_ngspice_record_both_ways(tmp_path, tools):
+    tools.run_ngspice(tools.cases / "step_both.cir", tmp_path)
+
+    def ramp_delay(tau, te=1e-9):
+        return (tau * np.log(2 * tau * (np.exp(te / tau) - 1) / te) - te / 2) * 1e9
+
+    d = read_wrdata(tmp_path / "step_both.txt", ncols=2)
+    rise, fall = step.both_ways_from_samples(d.column(0), d.column(1), 200e-9, 800e-9, EDGE)
+    assert rise.delay50_ns == pytest.approx(ramp_delay(10e-9), abs=0.02)
+    assert fall.delay50_ns == pytest.approx(ramp_delay(20e-9), abs=0.02)
+    assert rise.overshoot_pct < 0.01 and fall.overshoot_pct < 0.01
+    res = tools.run_script("step.py", ["--rise-at", "200e-9", "--fall-at", "800e-9", "--file", "step_both.txt"],
+                           tmp_path)
+    assert res.returncode == 0, res.stderr
+    delays = [v for n, v in tools.figures(res.stdout) if n == "delay50_ns"]
+    assert delays == pytest.approx([ramp_delay(10e-9), ramp_delay(20e-9)], abs=0.02)
+    res = tools.run_script("step.py", ["--rise-at", "200e-9", "--fall-at", "800e-9", "--file", "step_swapped.txt"],
+                           tmp_path)
+    assert res.returncode != 0
+    assert "swapped edge" in res.stderr
+
+
+def test_step_bench_and_its_post_agree(tools):
+    """The step bench's photocurrent edges are where its post line looks, and the record runs long
+    enough for the falling step to settle as long as the rising one."""
+    cfg = tomllib.loads((tools.root / "signoff" / "dahtia.toml").read_text())
+    post = next(b for b in cfg["bench"] if b["name"] == "step")["post"].split()
+    assert post[1] == "scripts/step.py"
+    rise = float(post[post.index("--rise-at") + 1])
+    fall = float(post[post.index("--fall-at") + 1])
+    deck = (tools.root / "benches" / "step.sp").read_text()
+    m = re.search(r"^Ipd\s+IN\s+0\s.*pwl\(0 0 (\S+) 0 (\S+) \{istep\} (\S+) \{istep\} (\S+) 0\)", deck, re.M)
+    assert m, "the step bench's photocurrent is not the rise-and-fall pwl"
+
+    def si(x):
+        scale = {"n": 1e-9, "u": 1e-6, "p": 1e-12}
+        return float(x[:-1]) * scale[x[-1]] if x[-1] in scale else float(x)
+
+    r0, r1, f0, f1 = (si(x) for x in m.groups())
+    assert (r0, f0) == pytest.approx((rise, fall), rel=1e-9)
+    assert r1 - r0 == pytest.approx(1e-9, rel=1e-6) and f1 - f0 == pytest.approx(1e-9, rel=1e-6)
+    tend = si(re.search(r"^tran \S+ (\S+)", deck, re.M).group(1))
+    assert tend >= fall + (fall - 0.0) - rise - 1e-12

@@ -19,8 +19,9 @@ integrated CMOS technology" (in translation); this design is new, on SKY130.
                       v                                          v
  VC1 --[core: follower M8] -- M6 (triode, VDS=VC1) == G == M7 (triode, VDS=VC2)     replica M15/M16 + M17
                                                           | D7                       | D16
- VC2 --[cci2: flipped follower in a slow DC loop]---------+ <---- Z of [cci2r: replica conveyor] (dark less IQ)
-                      | Z (through its cascode, the common gate) = IQ + (VC2/VC1)*k_r*Iph
+ VC2 --[cci2: fast pair + slow trim pair]--> Mg (regulated common gate, all of I7) | D7 held at VC2
+                      | node R: diode Mp; in: [cci2r: replica conveyor] Z = M16's whole current; out: 6 uA sink
+                      | Z = copy of Mp, less 3 uA = ~3 uA + (VC2/VC1)*k_r*Iph
                       v
        C --[cvc: res_high_po load R to VSS, I0 = VGS/R + 2 uA]      C --[fvf: flipped voltage follower]-- OUT (200 fF)
  VCTRL --[ctrl: VC2 = 0.3*VCTRL, VC1 = IB1*R1]      IBIAS --[bias, filtered lines]      RANGE --[range_drv]
@@ -31,47 +32,58 @@ g_f the output stage's gain; every factor is a ratio of like devices or a bench 
 
 ## Results
 
-From `signoff run signoff/dahtia.toml` (the project's sign-off, all rows, corners tt, ss_cold = ss/1.62 V/0 C/
-high R and C, ff_hot = ff/1.98 V/85 C/low R and C), on the **schematic** (xschem leaf netlists with estimated
-wire loads; no layout yet). Worst over the corners and settings of each row unless a corner is named.
+From `signoff run signoff/dahtia.toml` (the project's sign-off, every row; corners tt, ss_cold = ss/1.62 V/0 C/
+high R and C, ff_hot = ff/1.98 V/85 C/low R and C). The **core is extracted** from its layout (layout/core.tcl,
+Magic, capacitance only); the other eight leaves are **schematics** with estimated wire loads (signoff's table
+words every row "on the schematic" while any leaf is). Worst over the corners and settings of each row.
 
 | row | limit | figure | where | state |
 |---|---|---|---|---|
-| function_tt (overlap of 80 dBOhm inside both ranges) | >= 0 dB | 2.60 dB | tt | met |
-| function | >= 0 dB | 2.40 dB | ss_cold | met |
-| tz_hs_top | >= 94 dBOhm | 96.5 dBOhm (96.8 at tt) | ss_cold | met |
-| tz_hc_bottom | <= 66 dBOhm | 63.9 dBOhm | ss_cold | met |
-| bandwidth | >= 5 MHz | 6.2 MHz (up to 21.2) | ff_hot, hs=1, vctrl=0.1 | met |
-| overshoot | <= 10 % | 4.3 % | tt, hs=1, vctrl=1.0 | met |
-| noise at 1 MHz | <= 6 pA/rtHz | 4.82 pA/rtHz | tt | met (stretch 4: not met) |
-| mismatch_pd_bias (40 samples) | <= 50 mV | 25.1 mV | ss_cold | met |
-| mismatch_tz (40 samples) | +-1.5 dB | -1.26 to +1.21 dB | ss_cold | met |
-| thd, 300 mVpp at 1 MHz | <= -34 dB | -40.1 dB (-46.4 at tt) | ss_cold | met |
-| power | <= 400 uW | 348 uW | tt, hs=1, vctrl=1.0 | met |
-| stability (phase margin of every loop, dark and at the step current) | >= 60 deg | 64.1 deg | ss_cold, hs=0, vctrl=1.0 | met |
-| model (Verilog-A against transistors, control sweep, both ranges) | <= 1 dB | 0.04 dB | ss_cold | met (model fitted at each corner) |
-| delay_spread (stretch, on the model) | <= 4 ns | 11 to 13 ns | every corner | not met (stretch: gates nothing) |
+| function_tt / function (overlap of 80 dBOhm inside both ranges) | >= 0 dB | 2.99 / 2.30 dB | tt / ff_hot | met |
+| tz_hs_top | >= 94 dBOhm | 96.1 dBOhm (96.9 at tt) | ff_hot | met |
+| tz_hc_bottom | <= 66 dBOhm | 63.1 dBOhm | ss_cold | met |
+| bandwidth | >= 5 MHz | 12.9 MHz (up to 20.0) | ff_hot, hs=0, vctrl=0.1 | met |
+| bandwidth_goal / bandwidth_tt (own rows) | >= 10 / >= 15 MHz | 12.9 / 15.6 MHz | ff_hot / tt | met |
+| bw_ratio (own row: max/min over VCTRL in a range) | <= 1.3 | 1.17 (first cut 2.4) | ss_cold, hs=1 | met |
+| overshoot, rising and falling steps | <= 10 % | 5.5 % | ff_hot, hs=1, vctrl=1.0 | met |
+| noise at 1 MHz | <= 6 pA/rtHz | 5.52 pA/rtHz | tt | met (stretch 4: not met) |
+| mismatch_pd_bias (40 samples) | <= 50 mV | 29.7 mV | ss_cold | met |
+| mismatch_tz (40 samples, top) | +-1.5 dB | -1.24 to +1.31 dB | ss_cold | met |
+| mismatch_tz_bottom (own row, 40 samples, vctrl = 0.1, both ranges) | +-1.5 dB | -1.28 to +1.84 dB | ss_cold | **not met** (1 of 40 in each range) |
+| d7_offset (own row: sigma of D7 - VC2) | <= 1 mV | 0.76 mV (first cut 4.1) | ss_cold | met |
+| thd, 300 mVpp at 1 MHz | <= -34 dB | -34.2 dB (-40.3 at tt) | ss_cold | met (thin) |
+| power | <= 400 uW | 391 uW | tt, hs=1, vctrl=1.0 | met |
+| stability (phase margin, dark, step and full-scale current) | >= 60 deg | 62.5 deg | ff_hot, hs=0, vctrl=0.1 | met |
+| loop_alive (own row: DC loop gain of every loop) | >= 20 dB | -19.4 dB | core's follower at full scale, range bottoms | **not met** |
+| delay_spread_tr (own row: transistors' 50% delay over all settings) | <= 4 ns | 5.7 to 9.7 ns (first cut 15.8) | every corner | **not met** |
+| headroom (own row: VDS - VDSAT of every named source and cascode) / m7_triode | >= 50 / >= 0 mV | 56 / 51 mV | ss_cold | met |
+| model (Verilog-A against transistors) | <= 1 dB | not measured | | **open**: rebuilt from block runs next |
 
-Bandwidth and delay still move with VCTRL (at tt 7.3 to 17.2 MHz and 16.6 to 31.4 ns from vctrl = 0.1 to 1.0, the
-same in both ranges): the second conveyor cannot hold M7's drain against its drain conductance at VC2 = 30 mV
-as fast as at 0.3 V (docs/failures.md, item 7; signoff/pending, stretch_delay_spread). The datasheet
-(`docs/datasheet.md`) gives every setting at every corner.
+The drawn core on its own (`signoff run signoff/core.toml`, kind analog): zero DRC errors (KLayout deck and
+Magic), an LVS match, core_match -0.77 to +0.88 dB over 40 samples at ss_cold (limit +-1.5 dB) on the
+extracted core, and the planted layout fault (an M7 finger left open) caught by LVS. Layout:
+`docs/img/core_layout.png`, 82 x 60 um.
 
-The last whole run ends **SIGNOFF PASS** for what this configuration holds: every row above on the leaf
-schematics, at three corners, and two planted circuit faults. That is not the whole specification yet: the
-drawn core, its configuration and the extracted rows, the layout fault and a fault that the model row catches
-are not built. `signoff/pending` lists each of them (keys without a colon, which signoff does not check)
-with its reason; CI prints it.
+Records outside CI, each on the same circuit: `make mismatch300` (docs/mismatch300.md: 300 samples at the top
+setting, no dead sample at ss_cold or ff_hot, 0 and 4 outside +-1.5 dB) and `make crossings`
+(docs/crossings.md: the eight crossings of process, 1.62 V, temperature and R). What is not met stands in
+`signoff/pending`, each with its figure and reason; CI prints it. Only **SIGNOFF PASS** is signed off;
+SIGNOFF OPEN means that every failing item is on that list.
 
 ## Set-up
 
-Two commands, on a machine with the kit under `$PDK_ROOT` (sky130A) and xschem, ngspice and `signoff` on PATH:
+Two commands, on a machine with the kit under `$PDK_ROOT` (sky130A), xschem, ngspice and `signoff` on PATH,
+and make and python3 (Debian 13's /usr/bin/python3 will do):
 
     make && signoff sim signoff/dahtia.toml func --corner tt    # the main job: the whole receiver at typical
     make test                                                   # the project's own tests (pytest)
 
-`bash .ci/run` does both after installing what they use (apt: make, patch, mawk; pip: numpy, scipy, pytest,
-matplotlib), then runs the whole sign-off, `signoff run signoff/dahtia.toml` (every bench at every corner,
+`make` does the rest of the set-up: it makes the project's Python virtual environment `.venv` (gitignored)
+and installs `requirements.txt` (numpy, scipy, pytest, matplotlib) into it, since Debian's python3 takes no
+pip install of its own; run as root it first installs the Debian packages python3-venv and patch where they
+are missing. The post scripts and command benches of `signoff/dahtia.toml`, the tests and the tools all run
+on `.venv/bin/python`. `bash .ci/run` installs the Debian packages (make, patch, mawk, python3-venv), does
+both commands' work, then runs the whole sign-off, `signoff run signoff/dahtia.toml` (every bench at every corner,
 the 40-sample mismatch run and the planted faults, about 2 minutes on 8 cores), and prints `signoff/pending`.
 `signoff` is a tool this project needs (it is not part of the project; `signoff help`). Its last line is
 the verdict: **only SIGNOFF PASS is signed off**; SIGNOFF OPEN means that all that failed is on the pending
@@ -85,6 +97,8 @@ datasheet from the last whole run.
 
 - `cells/NAME.sch`: the leaf schematics (bias, cci1, ctrl, core, cci2, cci2r, cvc, fvf, range_drv), each
   leaf's one source, edited in xschem; each device has the reason for its size as text beside it.
+- `layout/core.tcl`: the drawn core, one Magic script on the kit's device generators (`make layout` writes
+  build/layout/core.gds; `make layout-png` draws docs/img/core_layout.png); `signoff/core.toml` judges it.
 - `netlist/dahtia.spice`: the level above; `dahtia_open` leaves each loop's break ports apart for `stab`.
 - `benches/*.sp`: one plain ngspice deck for each row (func, ac, step, noise, mismatch, thd, power, stab), and
   `range.sp` (the linear input range, for the datasheet).
@@ -98,5 +112,5 @@ datasheet from the last whole run.
   not edited here), `signoff/pending`.
 - `docs/datasheet.md` with `docs/img/*.png`: generated by `tools/datasheet.py` (`make datasheet`) from the last
   whole `signoff run`.
-- `docs/review.md` (the design review's findings and what shows each gone), `docs/failures.md`,
-  `doc/design_review.rst` (cases from the second review of the plan).
+- `docs/review.md` (one table: the findings of both design reviews and the second review's cases, each with
+  what shows it gone or why it is still open), `docs/failures.md`.

@@ -55,10 +55,59 @@ during the first cut of the whole receiver.
    replica's follower bias cut to 0.5 uA: sigma 0.66 dB, worst sample -1.24 dB.
 12. **Node C left the output stage's window with the resistor** (second review, case 1): C idled at R*I0
    with I0 a bias copy. Fix: I0 = VGS(replica of the follower's input device)/R + 2 uA, so that C idles
-   at VGS + R*(2 uA + IQ) and follows the window; see doc/design_review.rst for the crossing runs.
+   at VGS + R*(2 uA + IQ) and follows the window; see docs/review.md (case C1) for the crossing runs.
 13. **The tracking current 33% high, and the load shunted.** The 1:2 mirror that copies the V-to-I current
    into node C was at L = 0.5: its diode sits at VSD 0.4 V and its copies at ~1 V, so DIBL made the copy
    33% high (C idled at 0.95 V at fast/high-R/hot, THD -23 dB there), and the copies' output conductance
    took 1.4 dB off the transimpedance. Fix: L = 2 (8/2): C idles at 0.77 V at tt, THD -40 to -46 dB.
 14. **The model stalled in transient** ("Timestep too small" on an OpenVAF implicit equation): a factor that
    moves with VCTRL multiplied a `ddt()`. Fix: the factor moved inside the `ddt()`; each model run takes ~0.1 s.
+
+## The second conveyor rebuilt, and the core drawn
+
+Met in `signoff sim signoff/dahtia.toml BENCH --corner C` runs on the leaf schematics (the core's
+extraction from the last items on), during the rebuild of the second conveyor (design review 7 to 10).
+
+15. **M7 left triode at the top setting** (review 9). M6/M7 at 3/2 had VGT 0.34 V at ss_cold against
+   VDS 0.30 V (VDSAT 0.26 V). Fix: the pair and its replica at 3/2.6 (W/L 1.15): VGT 0.40 V, VDSAT 0.35 V
+   at ss_cold (m7_triode 48 mV).
+16. **A flipped follower cannot hold D7 at VC2 = 30 mV** (review 8). Every device whose source is at D7
+   takes its current out of M7's dark current (4.4 uA at tt, vctrl = 0.1), while g7 = I7/VC2 is ~140 uS:
+   the follower and X device had 1.3 and 2.9 uA, and the pole gm_c*gm_p/(C_G*g7) sat at ~8 MHz. Fix
+   (attempt 1): a regulated common gate Mg that carries all of M7's current up to a node R, its gate
+   driven by a PMOS pair whose gates take no current from D7; the replica's copy of the dark current enters
+   at R, and a fixed 6 uA sink there sets the diode's standing current. tt bandwidth 17.8 to 20.2 MHz
+   over every setting (was 7.3 to 17.2), but the loop had 45 deg at VC2 = 0.3 V.
+17. **The regulated loop's margin against its speed.** 50 fF on Mg's gate gave 69 deg; after Mg was widened
+   to 24/0.5 (item 19) the same cap slowed the loop at VC2 = 30 mV (bandwidth 13.3 MHz, max/min 1.33 at tt),
+   and without it the margin fell to 60 deg at VC2 = 0.3 V (the 2/2 mirror's pole). Fix: no cap, a 1/1
+   mirror and a 4/0.5 pair (the slow loop trims their offset): 77 deg at VC2 = 0.3 V, 89 deg at 30 mV,
+   bandwidth 15.6 to 17.6 MHz at tt, max/min 1.13.
+18. **TZ 1.6 dB low at ff_hot.** The replica's copy into R (12/1.5) sat near triode at 32 uA and 85 C:
+   its 8 uS output conductance took a fifth of the signal from the 34 uS diode (94.97 dBOhm). Fix: W/L 16,
+   then 18/3 (item 21): 96.0 dBOhm at ff_hot.
+19. **The second conveyor's offset 3.6 mV sigma** (review 10; 40 samples at ss_cold, vctrl = 0.1) with one
+   fast pair. Fix: a slow precise pair trims the fast pair's offset through a small trim pair: 1.39 mV with
+   a 24/4 pair and 1/8 mirror, 1.08 with a 2/16 mirror, 0.71 with a 48/8 pair; 0.86 mV in the final
+   sizes (regular Vt, 1/20 low-Vt mirror).
+20. **High-Vt pairs at ss_cold.** pfet_01v8_hvt reads |Vt| 1.18 V at ss, 0 C: the pairs' tails fell 90 to
+   141 mV into triode at VC2 = 0.3 V and 1.62 V. Fix: regular-Vt pairs, tails on a local low-VDSAT line PL
+   (an 8/1 diode at 2 uA) instead of PB (0.26 V VDSAT at ss_cold); Mg at 24/0.5 so its VGS stays under the
+   fast pair's drain limit at ff_hot.
+21. **The replica's X device: triode, then starved followers.** With an X cascode the 4/1 and 12/1.5 X
+   devices ran in triode at 45 uA (ff_hot); a W/L 16 lvt device without it left its follower source MF 8 mV
+   into triode at ff_hot, vctrl = 0.1 (VSG 0.35 V); a regular-Vt one put the follower device Mc 0.34 V into
+   triode at ss_cold. Fix: 9/1.5 lvt, no cascode (MF 73 mV). Its copy into R then ran 2 uA high at ss_cold
+   (VSD 1.3 V against 0.8 V at the copy), which lifted node C by 80 mV and took THD to -33.1 dB; L = 3 (18/3)
+   brought C down by 16 mV and THD to -34.2 dB (thin: see crossings).
+22. **The first conveyor's sinks and tail 19 to 46 mV from triode** (review 9). Fix: the NC diode at 0.5/3
+   (NC higher) and a low-Vt sense pair (its tail node higher): every named source and cascode keeps at least
+   56 mV at tt, ss_cold and ff_hot.
+23. **Drawn followers 0.46 dB low.** The core's followers and their sources drawn as two 4 um fingers
+   simulated 0.46 dB below the schematic: the kit's models are binned by finger width. Fix: one finger each,
+   as in the schematic: the extracted core is within 0.05 dB.
+
+Still missed after these attempts (signoff/pending holds each with its best figure): the transistors'
+delay spread (the range bottoms' large-signal step in the core: 6.8 to 9.7 ns against 4), the bottom-setting
+mismatch row at one sample of 80, and the core's follower loop at full-scale current at the range bottoms
+(the input range, not the second conveyor).
