@@ -27,15 +27,13 @@ from __future__ import annotations
 import fnmatch
 import os
 import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
-from measure_common import MeasureError, format_figure, print_info, run_cli  # noqa: E402
+from measure_common import MeasureError, format_figure, print_info, run_cli, run_ngspice  # noqa: E402
 
 # The devices that carry signal or bias as current sources or cascodes: cell, instance names as in
 # the schematic (shell patterns: MX[0-4] is MX0 to MX4; each entry must match at least one device),
@@ -191,8 +189,6 @@ def deck(header: str, netlist: str, core: str, vdd: float, hs: int, vctrl: float
     return "\n".join(lines)
 
 
-_ERROR = re.compile(r"^\s*(error|fatal)\b|singular matrix|could not|unknown (model|subckt)|no such|"
-                    r"not available|can't|cannot", re.IGNORECASE | re.MULTILINE)
 _NUM = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
 
 
@@ -226,24 +222,6 @@ def headroom_mv(device: Device, vds: float, vdsat: float) -> float:
         raise MeasureError(f"{device.cell} {device.name}: VDS {vds:.4g} V, VDSAT {vdsat:.4g} V: the device runs "
                            "reversed (source and drain swapped?)")
     return 1e3 * (abs(vds) - abs(vdsat))
-
-
-def run_ngspice(path: Path) -> str:
-    exe = shutil.which("ngspice")
-    if not exe:
-        raise MeasureError("ngspice is not on PATH")
-    try:
-        res = subprocess.run([exe, "-b", path.name], cwd=path.parent, capture_output=True, text=True,
-                             timeout=SIM_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise MeasureError(f"{path}: ngspice timed out after {SIM_TIMEOUT} s") from None
-    text = res.stdout + res.stderr
-    (path.parent / (path.stem + ".log")).write_text(text)
-    m = _ERROR.search(text)
-    if res.returncode != 0 or m:
-        why = m.group(0) if m else f"exit {res.returncode}"
-        raise MeasureError(f"{path}: ngspice failed ({why}); see {path.stem}.log")
-    return res.stdout
 
 
 def env(name: str) -> str:
@@ -308,7 +286,7 @@ def main(argv=None) -> int:
     (work / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
     path = work / "op.sp"
     path.write_text(deck(header, netlist, str(CORE), vdd, hs, vctrl, devices + [m7]))
-    values = parse_values(run_ngspice(path), len(devices) + 1)
+    values = parse_values(run_ngspice(path, SIM_TIMEOUT), len(devices) + 1)
     print_info(f"operating point of the schematic (core from {shown(CORE)}, the other leaves from "
                f"$SIGNOFF_NETLIST), hs = {hs}, vctrl = {vctrl}, vdd = {vdd}; {len(devices)} devices")
     for line in report(devices, values[:-1], m7, values[-1]):

@@ -27,7 +27,6 @@ same settings). Exits non-zero with a message when a simulation fails or a figur
 from __future__ import annotations
 
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -40,6 +39,7 @@ from scipy.optimize import least_squares
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 from measure_common import MeasureError, print_figure, print_info, read_wrdata, run_cli  # noqa: E402
+from measure_common import run_ngspice as _run_ngspice  # noqa: E402
 from step import step_from_samples  # noqa: E402
 
 VCTRL_FIT = (0.1, 0.2, 0.4, 0.7, 1.0)
@@ -118,27 +118,9 @@ def model_deck(params: dict, vdd: float, hs: int, vctrl: float, tag: str) -> str
         ".endc", ".end", ""])
 
 
-_ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|singular matrix|could not|unknown (model|subckt)|no such",
-                    re.IGNORECASE | re.MULTILINE)
-
-
 def run_ngspice(deck: Path) -> str:
     """Run a deck in its folder; any error, non-zero exit or time-out is a MeasureError."""
-    exe = shutil.which("ngspice")
-    if not exe:
-        raise MeasureError("ngspice is not on PATH")
-    try:
-        res = subprocess.run([exe, "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
-                             timeout=SIM_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise MeasureError(f"{deck}: ngspice timed out after {SIM_TIMEOUT} s") from None
-    text = res.stdout + res.stderr
-    (deck.parent / (deck.stem + ".log")).write_text(text)
-    m = _ERROR.search(text)
-    if res.returncode != 0 or m:
-        why = m.group(0) if m else f"exit {res.returncode}"
-        raise MeasureError(f"{deck}: ngspice failed ({why}); see {deck.stem}.log")
-    return res.stdout
+    return _run_ngspice(deck, SIM_TIMEOUT)
 
 
 def parse_ops(stdout: str, n: int, ncols: int) -> np.ndarray:

@@ -24,6 +24,8 @@ from __future__ import annotations
 import math
 import os
 import re
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 from typing import Callable, Iterable, Sequence
@@ -234,3 +236,43 @@ def run_cli(main: Callable[[Iterable[str] | None], int], argv: Iterable[str] | N
         print(f"error: {exc}", file=sys.stderr)
         sys.exit(2)
     sys.exit(code or 0)
+
+
+# What marks a failed ngspice run in its output, besides a non-zero exit: both benches that run
+# their own decks (model, headroom) share it, so neither passes a run that the other would refuse.
+NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|singular matrix|could not|"
+                           r"unknown (model|subckt)|no such|not available|can't|cannot",
+                           re.IGNORECASE | re.MULTILINE)
+
+
+def run_ngspice(deck: Path, timeout: float = 300) -> str:
+    """Run a deck in batch mode in its folder, its output kept in DECK.log; returns stdout.
+    A missing ngspice, a time-out, a non-zero exit or an error line is a MeasureError."""
+    exe = shutil.which("ngspice")
+    if not exe:
+        raise MeasureError("ngspice is not on PATH")
+    try:
+        res = subprocess.run([exe, "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
+                             timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"{deck}: ngspice timed out after {timeout} s") from None
+    text = res.stdout + res.stderr
+    (deck.parent / (deck.stem + ".log")).write_text(text)
+    m = NGSPICE_ERROR.search(text)
+    if res.returncode != 0 or m:
+        why = m.group(0) if m else f"exit {res.returncode}"
+        raise MeasureError(f"{deck}: ngspice failed ({why}); see {deck.stem}.log")
+    return res.stdout
+
+
+def git_commit_label(root: Path) -> str:
+    """The work tree's commit for a record's header, "HASH with uncommitted changes" when tracked
+    files differ from it; a MeasureError when git cannot tell."""
+    try:
+        head = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"], capture_output=True,
+                              text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "-C", str(root), "status", "--porcelain", "--untracked-files=no"],
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as exc:
+        raise MeasureError(f"cannot read the commit: {exc}") from None
+    return f"{head} with uncommitted changes" if dirty else head

@@ -31,6 +31,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+from measure_common import MeasureError, git_commit_label  # noqa: E402
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
 CONFIG = ROOT / "signoff" / "dahtia.toml"
 with open(CONFIG, "rb") as _f:
@@ -301,13 +303,9 @@ def page(results: dict, benches: list[str], made_on: str) -> str:
 
 def commit() -> str:
     try:
-        head = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True,
-                              text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--untracked-files=no"],
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as exc:
-        raise CrossingError(f"cannot read the commit (give --commit): {exc}") from None
-    return f"{head} with uncommitted changes" if dirty else head
+        return git_commit_label(ROOT)
+    except MeasureError as exc:
+        raise CrossingError(f"{exc} (give --commit)") from None
 
 
 def main(argv=None) -> int:

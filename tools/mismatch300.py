@@ -24,12 +24,13 @@ import argparse
 import csv
 import math
 import re
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+from measure_common import MeasureError, git_commit_label  # noqa: E402
 ROW = "mismatch_tz"
 DEAD_TZ_DB = -20.0
 DEAD_D7_MV = 50.0
@@ -149,13 +150,9 @@ def read_corner(name: str, folder: Path, samples: int) -> Corner:
 
 def commit() -> str:
     try:
-        head = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True,
-                              text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--untracked-files=no"],
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as exc:
-        raise SummaryError(f"cannot read the commit: {exc}") from None
-    return f"{head} with uncommitted changes" if dirty else head
+        return git_commit_label(ROOT)
+    except MeasureError as exc:
+        raise SummaryError(f"{exc}") from None
 
 
 def listing(c: Corner, keys) -> str:
