@@ -46,9 +46,9 @@ C {lab_pin.sym} 880 0 0 0 {name=l6 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 920 30 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {10 uA copy that sets the PMOS gate line} 990 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 240 0 0 {name=M2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 240 0 0 {name=M2a
 L=1
-W=4
+W=4.65
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -58,11 +58,59 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 220 270 0 1 {name=l9 sig_type=std_logic lab=PBD}
-C {lab_pin.sym} 180 240 0 0 {name=l10 sig_type=std_logic lab=PBD}
-C {lab_pin.sym} 220 210 0 1 {name=l11 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 240 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {PMOS unit 4/1 at 10 uA: every PMOS source in the IP scales from it} 290 220 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 270 0 1 {name=l100 sig_type=std_logic lab=PBM1}
+C {lab_pin.sym} 180 240 0 0 {name=l101 sig_type=std_logic lab=PBD}
+C {lab_pin.sym} 220 210 0 1 {name=l102 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 240 0 1 {name=l103 sig_type=std_logic lab=VDD}
+T {PB diode: four 4.65/1 units, two in series in each of two legs (W/L 4.65/2 each leg, 5 uA): the 4/1 unit's VSG at 10 uA within 2 mV at tt, ss and ff, on four times its gate area, so PB's copy mismatch (which sets VC1 = IB1*R1, so TZ) halves} 290 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 240 0 0 {name=M2b
+L=1
+W=4.65
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 270 0 1 {name=l110 sig_type=std_logic lab=PBD}
+C {lab_pin.sym} 1580 240 0 0 {name=l111 sig_type=std_logic lab=PBD}
+C {lab_pin.sym} 1620 210 0 1 {name=l112 sig_type=std_logic lab=PBM1}
+C {lab_pin.sym} 1620 240 0 1 {name=l113 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 480 0 0 {name=M2c
+L=1
+W=4.65
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 510 0 1 {name=l120 sig_type=std_logic lab=PBM2}
+C {lab_pin.sym} 1580 480 0 0 {name=l121 sig_type=std_logic lab=PBD}
+C {lab_pin.sym} 1620 450 0 1 {name=l122 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1620 480 0 1 {name=l123 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 720 0 0 {name=M2d
+L=1
+W=4.65
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 750 0 1 {name=l130 sig_type=std_logic lab=PBD}
+C {lab_pin.sym} 1580 720 0 0 {name=l131 sig_type=std_logic lab=PBD}
+C {lab_pin.sym} 1620 690 0 1 {name=l132 sig_type=std_logic lab=PBM2}
+C {lab_pin.sym} 1620 720 0 1 {name=l133 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/res_high_po.sym} 900 240 0 0 {name=Rpb
 W=0.35
 L=800

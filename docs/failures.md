@@ -107,7 +107,16 @@ extraction from the last items on), during the rebuild of the second conveyor (d
    simulated 0.46 dB below the schematic: the kit's models are binned by finger width. Fix: one finger each,
    as in the schematic: the extracted core is within 0.05 dB.
 
+24. **Range-bottom TZ spread 0.62 dB sigma, one sample of 40 outside +-1.5 dB in each range** (review 10,
+   after item 19). A scratch run split each sample's TZ into the chain's factors (40 samples, ss_cold, hs=1,
+   vctrl = 0.1, zero-volt probes at ZIN and C): VC1 0.37 dB sigma, nearly all of it from IB1 (0.36 dB; R1
+   0.03); CCI1's copy 0.23; D7 0.23; the rest of the mirror 0.3; the converter and output stage under 0.03.
+   IB1 is M9r's copy of PB, and PB came from one 4/1 diode (4 um2). Fix: the PB diode as four 4.65/1 units,
+   two in series in each of two legs: four times the gate area, and with L = 1 units its VSG tracks the 4/1's
+   within 2 mV at tt, ss and ff (a single 8/2 sat 25 to 35 mV higher and moved every L = 1 copy: 404 uW).
+   VC1 0.24 dB and TZ 0.50 dB sigma; the row: -0.90 to +1.34 dB over 80 samples; power 391 uW and noise
+   5.52 pA/rtHz unchanged.
+
 Still missed after these attempts (signoff/pending holds each with its best figure): the transistors'
-delay spread (the range bottoms' large-signal step in the core: 6.8 to 9.7 ns against 4), the bottom-setting
-mismatch row at one sample of 80, and the core's follower loop at full-scale current at the range bottoms
-(the input range, not the second conveyor).
+delay spread (the range bottoms' large-signal step in the core: 6.8 to 9.7 ns against 4) and the core's
+follower loop at full-scale current at the range bottoms (the input range, not the second conveyor).
