@@ -1,21 +1,28 @@
-// dahtia: behavioural model of the whole receiver (continuous-time Verilog-A, for OpenVAF).
-// Same ports as the subckt `dahtia` in netlist/dahtia.spice. Every default below is a typical
-// corner value; benches/model.py fits them per corner from transistor runs and overrides them.
+// dahtia: behavioural model of the receiver (continuous-time Verilog-A, for OpenVAF).
+// Ports as subckt dahtia in netlist/dahtia.spice. benches/model.py sets every parameter at each
+// corner from runs of single blocks (model/fit.py); the defaults below are the typical corner's.
 //
-//   input      IN is held at VREF + vos_in through rin; a slow hold loop (gain ahold, time
-//              constant tauh) makes the DC input resistance rin/(1 + ahold), as CCI1's Miller loop
-//              does. The conveyed current iph = (vx - V(IN))/rin is the photocurrent.
-//   law        TZ = z_r * (vc2e + v2os) / vc1e, z_r = z_hs (RANGE high) or z_hc (RANGE low);
-//              vc2 = kdiv * V(VCTRL); vc2e = vc2 / (1 + (vc2/vsat)^nsat)^(1/nsat) is the
-//              triode pair's compression as M7 nears saturation near VC2 = 0.3 V;
-//              vc1e = vc1 * I(IBIAS)/ib_nom (VC1 = IB1*R1, IB1 a copy of IBIAS).
-//   dynamics   H(s) = (1 + s/wz)/(1 + s/wp) * (1 - s*tzr) / (1 + a1 s tn + a2 (s tn)^2 + a3 (s tn)^3)
-//              a doublet (the slow DC loops), a right-half-plane zero (feed-forward) and a cubic
-//              denominator whose coefficients move with vctrl: a_i = a_i0 + a_i1 v + a_i2 v^2.
-//              The input pole comes from rin with the photodiode's capacitance outside.
-//   output     OUT = vdark + TZ*iph (filtered) through rout; vdark = vd0 + vd1 v + vd2 v^2.
-//   supply     I(VDD) = idd0 + idd1 v + idd2 v^2, with v = V(VCTRL).
-// Continuous-time only: no cross, timer, transition, idtmod or absdelay.
+//   TZ  = g_f * k_r * (VC2/VC1) * R, block by block:
+//   IN   cci1 holds IN at VREF + vos_in with a slow Miller loop; its X device (transconductance gx)
+//        conveys the photocurrent, and its Z legs copy it with k_r = k1 (RANGE high) or k0 (low)
+//   G    the core's triode pair: gm = beta*VDS, so the current gain is gk * vc2e / vds6 with
+//        VC2 = kdiv*V(VCTRL) (the divider), vds6 = VC1 + v1os, VC1 = IB1*R1, IB1 = kib1*I(IBIAS),
+//        and vc2e = VC2 + v2os compressed as M7's VDS nears its VDSAT (vsat, nsat)
+//   R    the converter node C: rconv (res_high_po with its sources), i0, and the Z outputs on it
+//   g_f  the flipped follower: OUT = vfo + gf*V(C) through its output impedance, which forms the
+//        output pole with the comparator's 200 fF outside the model
+// Poles, each from the block that makes it:
+//   input      the X impedance (rin_mid = (cg+cc)/(gx*cc) above the hold loop) with the photodiode's
+//              1 pF outside the model, and cx; the Z legs' node tzc
+//   core       a double pole ta (the pair's gate node under its follower, and node R of cci2);
+//              M7's gate-drain capacitance against its transconductance, a right-half-plane zero
+//              kz/VC2; the second conveyor's node tb = kb/(VC2 + vb); D7 held by cci2's fast pair
+//              alone above its trim loop's band: a doublet of depth kd/VC2 at time constant td
+//   converter  rconv with cconv (the converter, the output stage's input and cci2's Z)
+//   output     rout + (lout || rhf) into the 200 fF
+// Internal signal nodes carry currents as voltages, 1 V for 1/rs A.
+// Continuous-time only: no cross, timer, transition, idtmod or absdelay. Settings (VCTRL, RANGE)
+// are constant in a run; a factor that moves with them sits inside ddt() (docs/failures.md, 14).
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -23,80 +30,121 @@
 module dahtia(VDD, VSS, IN, VREF, VCTRL, IBIAS, RANGE, OUT);
     inout VDD, VSS, IN, VREF, VCTRL, IBIAS, RANGE, OUT;
     electrical VDD, VSS, IN, VREF, VCTRL, IBIAS, RANGE, OUT;
-    electrical nh, nd, x1, x2, x3;   // hold loop, doublet, the three states of the denominator
+    electrical g, nz, nd, na1, na2, nb, c, o1, il;
 
-    // input
-    parameter real rin    = 7.15e3  from (0:inf);    // input resistance above the hold loop's band, Ohm
-    parameter real ahold  = 77.5    from [0:inf);    // hold loop gain: DC input resistance rin/(1+ahold)
-    parameter real tauh   = 33.2e-6 from (0:inf);    // hold loop time constant, s
-    parameter real cin    = 0.18e-12 from [0:inf);   // input capacitance, F
-    parameter real vos_in = -7.6e-3;                 // V(IN) - VREF in the dark, V
-    // transimpedance law
-    parameter real z_hs   = 30.2e3  from (0:inf);    // gain constant, RANGE high (k_r = 1), Ohm
-    parameter real z_hc   = 6.04e3  from (0:inf);    // gain constant, RANGE low (k_r = 1/5), Ohm
-    parameter real vc1    = 0.1476  from (0:inf);    // effective VC1 at IBIAS = ib_nom, V
-    parameter real v2os   = 1.55e-3;                 // offset of VC2 in the mirror, V
-    parameter real vsat   = 0.383   from (0:inf);    // compression knee of the triode pair, V
-    parameter real nsat   = 5.06    from (0:inf);    // sharpness of the knee
-    parameter real kdiv   = 0.3035  from (0:inf);    // VC2 / V(VCTRL)
-    parameter real rctrl  = 1.21e6  from (0:inf);    // VCTRL input resistance (the divider), Ohm
-    parameter real ib_nom = 10e-6   from (0:inf);    // IBIAS at which vc1 holds, A
-    parameter real rbias  = 60e3    from (0:inf);    // IBIAS pin: V(IBIAS)/I(IBIAS), Ohm
-    parameter real vrs    = 0.02    from (0:inf);    // RANGE threshold width, V
-    // dynamics
-    parameter real fz     = 350e3   from (0:inf);    // doublet zero, Hz
-    parameter real fp     = 365e3   from (0:inf);    // doublet pole, Hz
-    parameter real tzr    = 2.2e-9  from [0:inf);    // right-half-plane zero time constant, s
-    parameter real tn     = 15.915e-9 from (0:inf);  // time unit of the denominator, s (1/(2 pi 10 MHz))
-    parameter real a10 = 1.94, a11 = -1.69, a12 = 0.387;
-    parameter real a20 = 0.461, a21 = -0.603, a22 = 0.268;
-    parameter real a30 = 0.0784, a31 = -0.147, a32 = 0.0812;
-    // output and supply
-    parameter real rout   = 500     from (0:inf);    // output resistance, Ohm
-    parameter real vd0 = 0.285, vd1 = 0.0, vd2 = 0.0; // dark output level, V
-    parameter real idd0 = 141e-6, idd1 = 50e-6, idd2 = 0.0; // supply current, A
+    // bias (block run: cvc, whose bias instance takes the bench's IBIAS)
+    parameter real rbias  = 73.6e3    from (0:inf); // IBIAS pin: V(IBIAS)/I(IBIAS), the bias diode at ib_nom, Ohm
+    parameter real ib_nom = 10e-6     from (0:inf); // the bench's IBIAS, at which the block runs were made, A
+    // control (block run: ctrl; the core run for IB1)
+    parameter real kdiv   = 0.3033    from (0:inf); // ctrl: VC2/V(VCTRL), the res_high_po divider
+    parameter real rctrl  = 1.353e6   from (0:inf); // ctrl: V(VCTRL)/I(VCTRL), the divider's input resistance, Ohm
+    parameter real r1     = 17.2e3    from (0:inf); // ctrl: R1, VC1's resistor, Ohm
+    parameter real kib1   = 0.859     from (0:inf); // core: IB1/IBIAS, the follower level's current into R1
+    parameter real v1os   = 2.53e-3;                // core: M6's VDS less VC1 (the follower's offset), V
+    // the triode pair's gain law (block run: core with its conveyors, VC2 from a source)
+    parameter real gk     = 0.955     from (0:inf); // core: gain per VC2/VDS6 (1 for a square-law pair)
+    parameter real v2os   = 0.18e-3;                // core: M7's VDS less VC2 (the second conveyor's offset), V
+    parameter real vsat   = 0.456     from (0:inf); // core: compression knee, M7's VDSAT, V
+    parameter real nsat   = 8.89      from (0:inf); // core: sharpness of the knee
+    // the core's dynamics (the same run)
+    parameter real ta     = 3.02e-9   from (0:inf); // core: double pole, the pair's gate node and cci2's node R, s
+    parameter real kz     = 1.01e-10  from [0:inf); // core: M7's Cgd/beta, the RHP zero's time constant times VC2, V*s
+    parameter real kb     = 1.91e-10  from (0:inf); // core: cci2's node, tb = kb/(VC2 + vb), V*s
+    parameter real vb     = 0.0178    from (0:inf); // core: see kb, V
+    parameter real kd     = 1.0e-3    from [0:inf); // core: D7 above the trim loop's band, doublet depth times VC2, V
+    parameter real td     = 1.19e-6   from (0:inf); // core: the trim loop's time constant, s
+    // dark currents into node C (core run; cci1 runs)
+    parameter real iq0    = 3.70e-6;                // core: cci2's Z current into C in the dark at VC2 = 0, A
+    parameter real iq1    = 4.86e-6;                // core: its slope with VC2, A/V
+    parameter real iq2    = -8.36e-6;               // core: its curvature, A/V^2
+    parameter real iz0_hs = 9.81e-6;                // cci1: Z's dark current, RANGE high, A
+    parameter real iz0_hc = 9.80e-6;                // cci1: Z's dark current, RANGE low, A
+    parameter real izr0   = 9.79e-6;                // cci1: ZR's dark current (into the replica), A
+    parameter real gz     = 0.549e-6  from [0:inf); // core: cci2's Z output conductance at C, S
+    // input conveyor (block run: cci1 with the photodiode's 1 pF on X, Z held at the core's input)
+    parameter real vos_in = -9.15e-3;               // cci1: V(IN) - VREF in the dark, V
+    parameter real gx     = 155.7e-6  from (0:inf); // cci1: X device transconductance, S
+    parameter real ga     = 7.92e-6   from (0:inf); // cci1: hold amplifier transconductance, S
+    parameter real go     = 0.1336e-6 from (0:inf); // cci1: hold amplifier output conductance, S
+    parameter real cg     = 0.101e-12 from (0:inf); // cci1: X gate node capacitance, F
+    parameter real cc     = 3.54e-12  from (0:inf); // cci1: Miller capacitance, X to gate, F
+    parameter real cx     = 0.060e-12 from [0:inf); // cci1: X node capacitance (the photodiode's 1 pF is outside), F
+    parameter real k1     = 1.003     from (0:inf); // cci1: Z/X current ratio, RANGE high
+    parameter real k0     = 0.2009    from (0:inf); // cci1: Z/X current ratio, RANGE low
+    parameter real tzc    = 0.53e-9   from [0:inf); // cci1: Z legs' cascode and switch node, s
+    // converter node (block run: cvc with the output stage as its load)
+    parameter real rconv  = 43.69e3   from (0:inf); // cvc: R with its sources' output conductance, Ohm
+    parameter real i0     = 14.73e-6;               // cvc: I0, V(C)/R with no input current, A
+    parameter real cconv  = 25.2e-15  from [0:inf); // cvc and fvf input (cci2's Z adds cz), F
+    parameter real cz     = 4.4e-15   from [0:inf); // core: cci2's Z output capacitance at C, F
+    // output stage (block run: fvf into 200 fF, from the converter node)
+    parameter real gf     = 0.855     from (0:inf); // fvf: OUT/V(C) at 10 kHz
+    parameter real vfo    = -0.430;                 // fvf: OUT - gf*V(C), the level shift, V
+    parameter real rout   = 194       from (0:inf); // fvf: output resistance, Ohm
+    parameter real lout   = 17.1e-6   from (0:inf); // fvf: its rise above the loop's band, H
+    parameter real rhf    = 7.27e3    from (0:inf); // fvf: the output resistance above it (M1's 1/gm), Ohm
+    // supply (every block run, each block's own VDD pin)
+    parameter real idd_hs = 100.8e-6;               // VDD current less the core group's, RANGE high, A
+    parameter real idd_hc = 100.8e-6;               // the same, RANGE low, A
+    parameter real iddq0  = 47.7e-6;                // core, cci2, cci2r at VC2 = 0, A
+    parameter real iddq1  = 297e-6;                 // their slope with VC2, A/V
+    parameter real iddq2  = -338e-6;                // their curvature, A/V^2
+    // pins and scales
+    parameter real vrs    = 0.02      from (0:inf); // RANGE threshold width, V
+    parameter real rs     = 1e4       from (0:inf); // internal signal nodes: 1 V stands for 1/rs A
 
-    real v, vc2, vc2e, ibias, vc1e, hs, zr, tz, vx, iph, u0, u1, a1, a2, a3, y, r;
+    real vdd, ibias, hs, vc2, vc1, vds6, x, vc2e, gain, kr, vx, id, dl, u1, tb, y, isig;
+    real izd, vcd, vth;
 
     analog begin
-        // control inputs
-        v     = V(VCTRL, VSS);
-        I(VCTRL, VSS) <+ v / rctrl;
+        // pins
+        vdd   = V(VDD, VSS);
         I(IBIAS, VSS) <+ V(IBIAS, VSS) / rbias;
         ibias = max(V(IBIAS, VSS) / rbias, 1e-3 * ib_nom);
-        hs    = 0.5 * (1.0 + tanh((V(RANGE, VSS) - 0.5 * V(VDD, VSS)) / vrs));
+        I(VCTRL, VSS) <+ V(VCTRL, VSS) / rctrl;
+        hs    = 0.5 * (1.0 + tanh((V(RANGE, VSS) - 0.5 * vdd) / vrs));
 
-        // transimpedance law
-        vc2  = kdiv * v;
-        vc2e = vc2 / pow(1.0 + pow(abs(vc2) / vsat, nsat), 1.0 / nsat);
-        vc1e = vc1 * ibias / ib_nom;
-        zr   = z_hc + (z_hs - z_hc) * hs;
-        tz   = zr * (vc2e + v2os) / vc1e;
+        // the gain law
+        vc2  = max(kdiv * V(VCTRL, VSS), 1e-4);
+        vc1  = kib1 * ibias * r1;
+        vds6 = vc1 + v1os;
+        x    = max(vc2 + v2os, 1e-6);
+        vc2e = x / pow(1.0 + pow(x / vsat, nsat), 1.0 / nsat);
+        gain = gk * vc2e / vds6;
+        kr   = k0 + (k1 - k0) * hs;
 
-        // input: IN held at VREF + vos_in by the hold loop, through rin
-        I(nh) <+ tauh * ddt(V(nh)) + V(nh) - ahold * (V(IN, VREF) - vos_in);
-        vx  = V(VREF, VSS) + vos_in - V(nh);
-        iph = (vx - V(IN, VSS)) / rin;
-        I(IN, VSS) <+ -iph + cin * ddt(V(IN, VSS));
+        // input conveyor: gate g of the X device, held by the amplifier and tied to X by cc
+        vx = V(IN, VREF) - vos_in;
+        I(g, VSS)  <+ go * V(g, VSS) - ga * vx + ddt(cg * V(g, VSS)) + ddt(cc * (V(g, VSS) - vx));
+        I(IN, VSS) <+ gx * V(g, VSS) - ddt(cc * (V(g, VSS) - vx)) + ddt(cx * V(IN, VSS));
+        id = -gx * V(g, VSS);                              // the X device's conveyed current
+        I(nz, VSS) <+ ddt(tzc * V(nz, VSS)) + V(nz, VSS) - rs * kr * id;
 
-        // doublet: u1 = u0 (1 + s/wz)/(1 + s/wp)
-        u0 = tz * iph;
-        r  = fp / fz;
-        I(nd) <+ ddt(V(nd)) / (`M_TWO_PI * fp) + V(nd) - u0;
-        u1 = r * u0 + (1.0 - r) * V(nd);
+        // core with its conveyors
+        dl = kd / vc2;
+        I(nd, VSS)  <+ ddt(td * V(nd, VSS)) + V(nd, VSS) - V(nz, VSS);
+        u1 = V(nz, VSS) - dl * (V(nz, VSS) - V(nd, VSS));
+        I(na1, VSS) <+ ddt(ta * V(na1, VSS)) + V(na1, VSS) - u1;
+        I(na2, VSS) <+ ddt(ta * V(na2, VSS)) + V(na2, VSS) - V(na1, VSS);
+        tb = kb / (vc2 + vb);
+        I(nb, VSS)  <+ ddt(tb * V(nb, VSS)) + V(nb, VSS) - V(na2, VSS);
+        // (1 - s kz/VC2) on the last pole: s V(nb) = (V(na2) - V(nb))/tb
+        y    = V(nb, VSS) - (kz / vc2) * (V(na2, VSS) - V(nb, VSS)) / tb;
+        isig = gain * y / rs;
 
-        // cubic denominator in controllable form: x1 = y, x2 = tn y', x3 = tn^2 y''
-        a1 = a10 + a11 * v + a12 * v * v;
-        a2 = a20 + a21 * v + a22 * v * v;
-        a3 = a30 + a31 * v + a32 * v * v;
-        I(x1) <+ tn * ddt(V(x1)) - V(x2);
-        I(x2) <+ tn * ddt(V(x2)) - V(x3);
-        // a3 sits inside ddt (a charge): VCTRL is a setting, constant in time
-        I(x3) <+ ddt(a3 * tn * V(x3)) - (u1 - V(x1) - a1 * V(x2) - a2 * V(x3));
-        y = V(x1) - (tzr / tn) * V(x2);
+        // converter node C
+        izd = iq0 + iq1 * vc2 + iq2 * vc2 * vc2 + gain * (iz0_hc + (iz0_hs - iz0_hc) * hs - izr0);
+        vcd = rconv * (i0 + izd);
+        I(c, VSS) <+ V(c, VSS) / rconv - i0 - izd + gz * (V(c, VSS) - vcd) - isig
+                     + ddt((cconv + cz) * V(c, VSS));
 
-        // output and supply
-        I(OUT, VSS) <+ (V(OUT, VSS) - (vd0 + vd1 * v + vd2 * v * v) - y) / rout;
-        I(VDD, VSS) <+ idd0 + idd1 * v + idd2 * v * v;
+        // output stage: vth through rout, then lout || rhf to OUT; il carries lout's current times rs
+        vth = vfo + gf * V(c, VSS);
+        I(o1, VSS) <+ (V(o1, VSS) - vth) / rout;
+        I(o1, OUT) <+ V(o1, OUT) / rhf + V(il, VSS) / rs;
+        I(il, VSS) <+ ddt(lout / rs * V(il, VSS)) - V(o1, OUT);
+
+        // supply
+        I(VDD, VSS) <+ idd_hc + (idd_hs - idd_hc) * hs + iddq0 + iddq1 * vc2 + iddq2 * vc2 * vc2;
     end
 endmodule
