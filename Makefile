@@ -11,7 +11,8 @@
 #                   docs/crossings.md
 #   make mismatch300  the mismatch bench with 300 samples at the top setting at ss_cold and ff_hot
 #                   (outside CI, minutes): docs/mismatch300.md (tools/mismatch300.py)
-#   make datasheet  docs/datasheet.md and docs/img/ from the last whole signoff run (tools/datasheet.py)
+#   make datasheet  the datasheet's own signoff sim runs (psrr, tzbias, range) under build/datasheet/, then
+#                   docs/datasheet.md and docs/img/ from them and the last whole signoff run (tools/datasheet.py)
 #   make clean      remove build/
 #
 # The leaf netlists are what signoff simulates (signoff/dahtia.toml lists them under
@@ -126,8 +127,12 @@ mismatch300: all
 	$(PYTHON) tools/mismatch300.py --samples 300 --out docs/mismatch300.md \
 	  $(foreach c,$(MISMATCH300_CORNERS),$(c)=build/mismatch300/$(c))
 
+# The datasheet's own runs (benches that no row runs; tools/datasheet.py names them, as SIM_COMMANDS), then
+# the page from them and the last whole run, build/signoff/dahtia. A sim that fails stops the target.
 datasheet: all
-	$(SIGNOFF) sim signoff/dahtia.toml range
+	$(SIGNOFF) sim signoff/dahtia.toml psrr tzbias -j 2 --corner tt,ss_cold,ff_hot --at hs=0,1 --at vctrl=0.1,1.0 --out build/datasheet/settings </dev/null
+	$(SIGNOFF) sim signoff/dahtia.toml range -j 2 --corner tt,ss_cold,ff_hot --out build/datasheet/range </dev/null
+	$(SIGNOFF) sim signoff/dahtia.toml range -j 2 --corner ss_cold,ff_hot --at vdd=1.62 --at temp=85 --out build/datasheet/range_hot </dev/null
 	$(PYTHON) tools/datasheet.py
 
 # The drawn core: one Magic script (the kit's device generators, painted wiring) writes the GDS that

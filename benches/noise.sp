@@ -3,6 +3,7 @@
 * res_high_po load xdut.xo.xcvc.xr makes (the kit's subcircuit: rhead and rbody, each a plain R model with
 * thermal noise in ngspice), from .noise's per-device contributions: it must be above zero, or the
 * load's noise is not simulated and the deck stops. A renamed load is an ngspice error, never a zero.
+* Writes noise_spec.txt, both spectra from 100 kHz to 100 MHz, for the datasheet's plot.
 .param vdd=1.8 hs=1 vctrl=1.0
 .include ../netlist/dahtia.spice
 Vdd   VDD 0 {vdd}
@@ -38,5 +39,7 @@ if load_noise_share_pct <= 0
   quit 1
 end
 echo "load_noise_share_pct = $&load_noise_share_pct"
+* the spectra for the datasheet: columns frequency, input-referred (A/rtHz), frequency, output (V/rtHz)
+wrdata noise_spec.txt inoise_spectrum onoise_spectrum
 .endc
 .end

@@ -48,6 +48,12 @@ its final level.  Definitions:
 * ``delay50_ns`` = time from the input's 50 % point (t0 + edge/2) to the output's first
   crossing of (initial + final)/2 after t0, in ns (linear interpolation between points).
 
+The 1 % settling time (``settling_from_samples``, ``both_ways_settling``; the datasheet reads it
+from the step bench's records, the post does not print it): from the input's 50 % point to the
+output's last entry into final +- 1 % of |final - initial|, in ns.  It fails when the output
+is still outside that band inside the window that sets the final level: such a record is too
+short to show where the output settles.
+
 With ``--t0`` (a single step a record), several ``--file`` options (e.g. a rising and a
 falling record of the same setting) are measured each, and the worst is printed: the
 largest overshoot and the largest delay.
@@ -85,6 +91,7 @@ DEFAULT_MIN_STEP_V = 1e-3
 FINAL_FRACTION = 0.10     # the last 10 % of the record gives the final level
 PRE_FRACTION = 0.10       # default pre-t0 window: the last 10 % of the time before t0
 OVERSHOOT_NOISE = 1e-6    # exceedance below 1 ppm of the step counts as none
+SETTLE_BAND = 0.01        # settling band: +-1 % of the step around the final level
 
 
 @dataclass
@@ -162,12 +169,44 @@ def step_from_file(path, t0: float, edge: float = 1e-9, min_step: float = DEFAUL
                              pre=pre, source=str(path))
 
 
-def both_ways_from_samples(t, y, t_rise: float, t_fall: float, edge: float = 1e-9,
-                           min_step: float = DEFAULT_MIN_STEP_V,
-                           source: str = "data") -> tuple[StepResult, StepResult]:
-    """The rising and the falling step of one record in which the photocurrent rises at
-    t_rise and falls back at t_fall (module docstring): (rising, falling).  The output must
-    rise at t_rise and fall at t_fall."""
+def settling_from_samples(t, y, t0: float, initial: float, final: float, edge: float = 1e-9,
+                          band: float = SETTLE_BAND, source: str = "data") -> float:
+    """Settling time in ns of a step from ``initial`` to ``final`` (the levels that
+    step_from_samples found on the same record): from the input's 50 % point (t0 + edge/2) to
+    the output's last entry into final +- band*|final - initial| (linear interpolation between
+    points).  Fails when the output is outside the band anywhere in the last 10 % of the record,
+    the window that sets the final level."""
+    t, y = check_time_axis(np.asarray(t, float), np.asarray(y, float), source)
+    if not (np.all(np.isfinite(y)) and np.isfinite(initial) and np.isfinite(final)):
+        raise MeasureError(f"{source}: NaN or infinite values in the record or its levels")
+    if not (0 < band < 0.5):
+        raise MeasureError(f"settling band must lie between 0 and 0.5 of the step, got {band}")
+    step = final - initial
+    if not (abs(step) > 0):
+        raise MeasureError(f"{source}: no step to settle (initial = final = {initial:.6g} V)")
+    t_first, t_last = float(t[0]), float(t[-1])
+    if not (t_first < t0 < t_last):
+        raise MeasureError(f"{source}: t0 = {t0:.6g} s is not inside the record ({t_first:.6g} s to {t_last:.6g} s)")
+    after = t > t0
+    tn = np.concatenate(([t0], t[after]))
+    err = np.abs((np.concatenate(([np.interp(t0, t, y)], y[after])) - initial) / step - 1.0) - band
+    outside = np.nonzero(err > 0)[0]
+    if outside.size == 0:
+        raise MeasureError(f"{source}: the output is already inside its {100 * band:g} % band at t0 = {t0:.6g} s")
+    k = int(outside[-1])
+    final_start = t_last - FINAL_FRACTION * (t_last - t_first)
+    if k == tn.size - 1 or tn[k] >= final_start:
+        raise MeasureError(
+            f"{source}: the output is still outside {100 * band:g} % of its step at {tn[k]:.6g} s, inside the "
+            f"last 10 % of the record ({final_start:.6g} s on) that sets the final level: it does not settle "
+            "within the record")
+    ta, tb, ea, eb = tn[k], tn[k + 1], err[k], err[k + 1]
+    t_in = float(ta + ea * (tb - ta) / (ea - eb))
+    return (t_in - (t0 + edge / 2.0)) * 1e9
+
+
+def _both_ways_pieces(t, y, t_rise: float, t_fall: float, edge: float, source: str):
+    """The checked record and the masks of its rising and falling pieces (module docstring)."""
     t, y = check_time_axis(np.asarray(t, float), np.asarray(y, float), source)
     t_first, t_last = float(t[0]), float(t[-1])
     if not (t_first < t_rise and t_rise + edge < t_fall and t_fall + edge < t_last):
@@ -183,8 +222,16 @@ def both_ways_from_samples(t, y, t_rise: float, t_fall: float, edge: float = 1e-
             f"{source}: the record ends at {t_last:.6g} s, before the falling step has had as long to "
             f"settle as the rising one ({t_fall - t_rise:.6g} s after its edge: to {b0 + span:.6g} s)"
         )
-    a = t <= t_fall
-    b = t >= b0
+    return t, y, t <= t_fall, t >= b0
+
+
+def both_ways_from_samples(t, y, t_rise: float, t_fall: float, edge: float = 1e-9,
+                           min_step: float = DEFAULT_MIN_STEP_V,
+                           source: str = "data") -> tuple[StepResult, StepResult]:
+    """The rising and the falling step of one record in which the photocurrent rises at
+    t_rise and falls back at t_fall (module docstring): (rising, falling).  The output must
+    rise at t_rise and fall at t_fall."""
+    t, y, a, b = _both_ways_pieces(t, y, t_rise, t_fall, edge, source)
     rise = step_from_samples(t[a], y[a], t0=t_rise, edge=edge, min_step=min_step,
                              source=f"{source} (rising step at {t_rise:.6g} s)")
     fall = step_from_samples(t[b], y[b], t0=t_fall, edge=edge, min_step=min_step,
@@ -200,6 +247,19 @@ def both_ways_from_samples(t, y, t_rise: float, t_fall: float, edge: float = 1e-
             "photocurrent falls back and the output must fall: a swapped edge or an inverted output"
         )
     return rise, fall
+
+
+def both_ways_settling(t, y, t_rise: float, t_fall: float, edge: float = 1e-9,
+                       min_step: float = DEFAULT_MIN_STEP_V, band: float = SETTLE_BAND,
+                       source: str = "data") -> tuple[float, float]:
+    """The settling times in ns (settling_from_samples) of the rising and of the falling step of a
+    both-ways record, each on the same piece and levels as both_ways_from_samples: (rising, falling)."""
+    rise, fall = both_ways_from_samples(t, y, t_rise, t_fall, edge=edge, min_step=min_step, source=source)
+    t, y, a, b = _both_ways_pieces(t, y, t_rise, t_fall, edge, source)
+    return (settling_from_samples(t[a], y[a], t_rise, rise.initial, rise.final, edge=edge, band=band,
+                                  source=f"{source} (rising step at {t_rise:.6g} s)"),
+            settling_from_samples(t[b], y[b], t_fall, fall.initial, fall.final, edge=edge, band=band,
+                                  source=f"{source} (falling step at {t_fall:.6g} s)"))
 
 
 def worst(results: list[StepResult]) -> tuple[float, float]:

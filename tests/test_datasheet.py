@@ -1,26 +1,313 @@
-"""tools/datasheet.py reads signoff's values table and run logs; a missing or garbled input fails."""
+"""tools/datasheet.py: the page from a synthetic run tree with known figures; a missing or garbled input fails.
+
+The tree is written here (tests/cases/datasheet/ holds its static pieces: a values table and the two records'
+pages); every figure in it is made up and chosen so that each worst the page picks comes from a different
+place than its rivals.
+"""
 from __future__ import annotations
 
 import importlib.util
+import math
+import re
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases" / "datasheet"
 spec = importlib.util.spec_from_file_location("datasheet", ROOT / "tools" / "datasheet.py")
 ds = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(ds)
 
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+VCTRL = [0.1, 0.2, 0.4, 0.7, 1.0]
+CELLS = ["bias", "cci1", "ctrl", "core", "cci2", "cci2r", "cvc", "fvf", "range_drv"]
+OFFSET = {"tt": 0.0, "ss_cold": -0.3, "ff_hot": -0.8}
+
+
+# ---------------------------------------------------------------- the synthetic tree
+
+def tz_of(c, hs, v):
+    """Top 96 dBOhm less the corner's offset, the law in VCTRL, 14 dB down at hs=0, and a law error of
+    0.1*(1 - VCTRL) dB."""
+    return 96.0 + OFFSET[c] + 20 * math.log10(v) - 14.0 * (1 - hs) + 0.1 * (1 - v)
+
+
+def taus(c, hs, v):
+    """(rising, falling) time constants of the synthetic step records: 10 and 20 ns, but a slow falling step
+    at tt, hs=0, VCTRL=0.4 and a slow rising one at ss_cold, hs=1, VCTRL=0.2."""
+    if (c, hs, v) == ("tt", 0, 0.4):
+        return 10e-9, 50e-9
+    if (c, hs, v) == ("ss_cold", 1, 0.2):
+        return 60e-9, 20e-9
+    return 10e-9, 20e-9
+
+
+def settle_ns(tau):
+    return (tau * math.log(100) - 0.5e-9) * 1e9
+
+
+def step_record(path, tau_r, tau_f):
+    t = np.arange(0, 2.7e-6 + 1e-13, 0.5e-9)
+    up = np.where(t > 300e-9, 1 - np.exp(-(t - 300e-9) / tau_r), 0)
+    dn = np.where(t > 1.5e-6, 1 - np.exp(-(t - 1.5e-6) / tau_f), 0)
+    np.savetxt(path, np.column_stack([t, 0.3 + 0.1 * up - 0.1 * dn]), fmt=" %.10e")
+
+
+def w(path: Path, text: str) -> Path:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def netlists(root: Path):
+    for c in CELLS:
+        w(root / "netlists" / (f"{c}.spice" if c == "core" else f"{c}.schematic.spice"), "* netlist\n")
+
+
+def build_tree(base: Path) -> dict:
+    run, sims, docs, img = base / "run", base / "sims", base / "docs", base / "img"
+    netlists(run)
+    shutil.copy(CASES / "values.csv", w(run / "spec" / "values.csv", ""))
+    for c in CORNERS:
+        for hs in (0, 1):
+            for v in VCTRL:
+                d = run / "spec" / "ac" / f"{c}_hs_{hs}_vctrl_{v}"
+                w(d / "run.log", f"Doing analysis\ntz_dbohm = {tz_of(c, hs, v)}\nbw_mhz = {15 + 2 * v + OFFSET[c]}\n"
+                                 f"peaking_db = {0.1 + 0.3 * v}\n")
+                f = np.logspace(3, 9, 50)
+                np.savetxt(d / "ac_out.txt", np.column_stack([f, tz_of(c, hs, v) - 10 * np.log10(1 + (f / 15e6) ** 2)]))
+                d = run / "spec" / "step" / f"{c}_hs_{hs}_vctrl_{v}"
+                w(d / "run.log", "tzm                 =  6.98e+04\nistep_ua = 1.4\n")
+                w(d / "post.log", f"# rising step\novershoot_pct = {4 + v}\ndelay50_ns = {10 + 10 * (1 - v)}\n"
+                                  f"# falling step\novershoot_pct = {3 + v}\ndelay50_ns = {12 + 8 * (1 - v)}\n")
+                step_record(d / "step_out.txt", *taus(c, hs, v))
+        d = run / "spec" / "thd" / f"{c}_hs_1_vctrl_1.0"
+        w(d / "post.log", f"# thd\nthd_db = {-40 + OFFSET[c] * 10}\nout_pp_mv = 301.5\n")
+        w(run / "spec" / "model" / c / "command.log",
+          "error: fitted dynamics unstable at vctrl = 0.47 (a1 0.56)\n" if c == "ss_cold"
+          else f"# model\ntz_err_db = {0.3 - OFFSET[c]}\ndelay_var_ns = 2.5\n")
+    d = run / "spec" / "noise" / "tt_hs_1_vctrl_1.0"
+    w(d / "run.log", "in_pa_rthz = 5.5\nload_noise_share_pct = 12.5\n")
+    f = np.logspace(5, 8, 31)
+    i_n = 5.5e-12 * (1 + 0.1 * np.log10(f / 1e6) ** 2)
+    np.savetxt(d / "noise_spec.txt", np.column_stack([f, i_n, f, i_n * 7e4]), fmt=" %.10e")
+    for hs, v in ds.EXTREMES:
+        w(run / "spec" / "power" / f"tt_hs_{hs}_vctrl_{v}" / "run.log", f"power_uw = {300 + 90 * hs * v}\n")
+    for key in ds.SIM_COMMANDS:
+        netlists(sims / key)
+        w(sims / key / "spec" / "values.csv", "row,where,value,unit,netlist\n")
+    for c in CORNERS:
+        for hs, v in ds.EXTREMES:
+            d = sims / "settings" / "spec" / "psrr" / f"{c}_hs_{hs}.0_vctrl_{v}"
+            w(d / "run.log", f"psrr_out_db_100k = {-13.4 - hs}\npsrr_out_db_1m = -3.96\npsrr_out_db_10m = 13.5\n"
+                             f"psrr_in_nav_100k = 3054.4\npsrr_in_nav_1m = 8619.5\npsrr_in_nav_10m = {74757 + v}\n")
+            np.savetxt(d / "psrr_out.txt", np.column_stack([np.logspace(4, 8, 41), np.linspace(-20, 10, 41)]))
+            t = tz_of(c, hs, v)
+            w(sims / "settings" / "spec" / "tzbias" / f"{c}_hs_{hs}.0_vctrl_{v}" / "run.log",
+              f"tz_dbohm_ib9 = {t + 0.95}\nbw_mhz_ib9 = 13.8\ntz_dbohm_ib10 = {t}\nbw_mhz_ib10 = 15.6\n"
+              f"tz_dbohm_ib11 = {t - 0.84}\nbw_mhz_ib11 = 17.4\n")
+        sw = {"tt": (300, 250, 299, 260), "ss_cold": (289, 197.6, 289.5, 198.9), "ff_hot": (299, 280, 298, 282)}[c]
+        w(sims / "range" / "spec" / "range" / c / "run.log",
+          "".join(f"range_ua_{k} = {r}\nswing_mv_{k} = {s}\n"
+                  for k, r, s in zip(ds.RANGE_KEYS.values(), (6.1, 22.6, 30.8, 120), sw)))
+    for c, sw in (("ss_cold", (280, 124.7, 281, 125.2)), ("ff_hot", (287, 102.8, 288, 102.4))):
+        w(sims / "range_hot" / "spec" / "range" / f"{c}_temp_85.0_vdd_1.62" / "run.log",
+          "".join(f"range_ua_{k} = {r}\nswing_mv_{k} = {s}\n"
+                  for k, r, s in zip(ds.RANGE_KEYS.values(), (3.4, 7.8, 17.3, 39.0), sw)))
+    docs.mkdir(parents=True)
+    shutil.copy(CASES / "mismatch300.md", docs / "mismatch300.md")
+    shutil.copy(CASES / "crossings.md", docs / "crossings.md")
+    w(img / "core_layout.png", "a stand-in: the page only links it\n")
+    return {"run": run, "sims": sims, "docs": docs, "img": img, "doc": base / "datasheet.md"}
+
+
+def args_of(t: dict, *more) -> list[str]:
+    return ["--run", str(t["run"]), "--sims", str(t["sims"]), "--docs", str(t["docs"]), "--img", str(t["img"]),
+            "--doc", str(t["doc"]), *more]
+
+
+@pytest.fixture(scope="module")
+def page(tmp_path_factory):
+    t = build_tree(tmp_path_factory.mktemp("tree"))
+    assert ds.main(args_of(t)) == 0
+    return t, t["doc"].read_text()
+
+
+@pytest.fixture
+def tree(tmp_path):
+    return build_tree(tmp_path)
+
+
+# ---------------------------------------------------------------- the page from the known tree
+
+def test_tz_table_lines(page):
+    _, text = page
+    t = tz_of("tt", 1, 0.1)                                  # 76.09 dBOhm, +0.09 dB from the law
+    fs = 0.3 / 10 ** (t / 20) * 1e6
+    assert f"| tt | hs=1 | 0.1 | 76.09 | +0.09 | {fs:.3g} | 15.20 | 0.13 |" in text
+    assert "| ff_hot | hs=0 | 1.0 | 81.20 | +0.00 | 26.1 | 16.20 | 0.40 |" in text
+    # 14 dB between the ranges at each VCTRL in the tree
+    assert "Range step, TZ(hs=1) - TZ(hs=0) at one VCTRL (law: 13.98 dB): tt 14.00 to 14.00 dB;" in text
+    # bandwidth 15.2 to 17.0 MHz at tt, 14.4 to 16.2 at ff_hot
+    assert f"tt hs=1 {17.0 / 15.2:.2f}" in text and f"ff_hot hs=0 {16.2 / 14.4:.2f}" in text
+
+
+def test_step_table_lines_and_worsts(page):
+    _, text = page
+    # tt, hs=0, VCTRL=0.4: the slow falling step (50 ns: 229.8 ns to 1 %), the rising one 10 ns (45.6 ns)
+    assert (f"| tt | hs=0 | 0.4 | 1.4 | 4.40 / 3.40 | 16.0 / 16.8 | "
+            f"{settle_ns(10e-9):.0f} / {settle_ns(50e-9):.0f} |") in text
+    # ss_cold, hs=1, VCTRL=0.2: the slow rising step
+    assert f"| ss_cold | hs=1 | 0.2 | 1.4 | 4.20 / 3.20 | 18.0 / 18.4 | {settle_ns(60e-9):.0f} / {settle_ns(20e-9):.0f} |" in text
+    # the longest settling of a corner, whichever direction holds it
+    assert (f"Longest 1% settling: tt {settle_ns(50e-9):.0f} ns; ss_cold {settle_ns(60e-9):.0f} ns; "
+            f"ff_hot {settle_ns(20e-9):.0f} ns.") in text
+    # delay spread over both directions: the falling 19.2 ns at VCTRL 0.1 less the rising 10 ns at 1.0
+    assert "rising and falling steps together: tt 9.2 ns; ss_cold 9.2 ns; ff_hot 9.2 ns." in text
+
+
+def test_other_sections(page):
+    t, text = page
+    assert "Input-referred current noise at 1 MHz: **5.50 pA/rtHz** (10.00 pW/rtHz optical" in text
+    assert "| ss_cold | -43.00 | 301.5 |" in text
+    assert "| tt | hs=1 | 1.0 | -14.40 | -3.96 | 13.50 | 3.05e+03 | 8.62e+03 | 7.48e+04 |" in text
+    tz = tz_of("tt", 1, 0.1)
+    assert f"| tt | hs=1 | 0.1 | {tz + 0.95:.2f} / {tz:.2f} / {tz - 0.84:.2f} | +0.95 / -0.84 | 13.8 / 15.6 / 17.4 |" in text
+    assert "| [range] | ss_cold | 6.1 / 289 | 22.6 / 198 | 30.8 / 290 | 120 / 199 |" in text
+    assert "| [range_hot] | ff, 1.62 V, 85 C, low R and C | 3.4 / 287 | 7.8 / 103 | 17.3 / 288 | 39 / 102 |" in text
+    # the range bottoms' swing at 1.62 V, least to greatest, whichever range holds each
+    assert ("At 1.62 V the range bottoms' full scale moves OUT by 198 to 199 mV (ss_cold); 125 to 125 mV "
+            "(ss at 1.62 V, 85 C); 102 to 103 mV (ff at 1.62 V, 85 C)") in text
+    assert "| tt | hs=1 | 1.0 | 390.0 |" in text and "| tt | hs=0 | 0.1 | 300.0 |" in text
+
+
+def test_every_row_least_and_greatest_in_either_order(page):
+    _, text = page
+    # values.csv lists thd worst-first and tz_hs_top best-first
+    assert "| thd | -43.1 | ff_hot hs=1 vctrl=1.0 | -34.2 | ss_cold hs=1 vctrl=1.0 | dB |" in text
+    assert "| tz_hs_top | 96.1 | ff_hot hs=1 vctrl=1.0 | 96.9 | tt hs=1 vctrl=1.0 | dBOhm |" in text
+    assert "| bw_ratio | 1.1 | ff_hot hs=1 | 1.17 | ss_cold hs=1 |  |" in text
+
+
+def test_model_section_says_where_the_bench_failed(page):
+    _, text = page
+    assert "| tt | 0.3 | 2.5 | ran |" in text
+    assert "| ss_cold | none | none | **failed**: `error: fitted dynamics unstable at vctrl = 0.47 (a1 0.56)` |" in text
+    assert "| ff_hot | 1.1 | 2.5 | ran |" in text
+
+
+def test_records_summaries(page):
+    _, text = page
+    assert "[docs/mismatch300.md](mismatch300.md), made by `make mismatch300` (tools/mismatch300.py)" in text
+    assert "on commit 1234abc, schematic, with core extracted from its layout" in text
+    assert "| ff_hot | hs=1.0 vctrl=1.0 | 300 | 2 | 3 | -1.75 dB | +1.07 dB | 0.52 dB |" in text
+    assert "made by `make crossings` (tools/crossings.py) on commit 1234abc, on the schematic" in text
+    # least bandwidth and least step of the columns, worst THD, least headroom, largest spread: each row
+    # holds its worst in a different column
+    assert "| aa_hot_lowV | 12.5 | -30.39 | 59.4 | -1.4 | 8.8 | delay_spread_tr, headroom, thd |" in text
+    assert "| bb_cold_lowV | 16.2 | -35.91 | 94 | -2.4 | 6.1 | delay_spread_tr, headroom |" in text
+
+
+def test_page_names_its_runs_and_netlists(page):
+    t, text = page
+    words = ("the core extracted from its layout (capacitance only) with the other 8 leaves (bias, cci1, cci2, "
+             "cci2r, ctrl, cvc, fvf, range_drv) as schematics")
+    assert f"| [W] | `signoff run signoff/dahtia.toml` (the whole sign-off run) | transistors: {words} |" in text
+    for key, cmd in ds.SIM_COMMANDS.items():
+        assert f"| [{key}] | `{cmd}` | transistors: {words} |" in text
+    assert re.search(r"^Commit [0-9a-f]{7,}", text, re.M)
+    assert "A partial page" not in text and "Sources changed" not in text
+    for name in ("tz_bw", "ac", "step_tt", "noise_tt", "psrr_tt"):
+        png = t["img"] / f"{name}.png"
+        assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+        assert f"(img/{name}.png)" in text
+
+
+# ---------------------------------------------------------------- missing and garbled inputs fail
+
+@pytest.mark.parametrize("breakage, message", [
+    (lambda t: (t["run"] / "spec" / "step" / "tt_hs_1_vctrl_0.7" / "post.log").unlink(), "no run log"),
+    (lambda t: (t["run"] / "spec" / "step" / "ff_hot_hs_0_vctrl_0.1" / "step_out.txt").unlink(), "not found"),
+    (lambda t: shutil.rmtree(t["sims"] / "range_hot" / "spec" / "range" / "ff_hot_temp_85.0_vdd_1.62"), "0 runs at ff_hot"),
+    (lambda t: (t["run"] / "spec" / "model" / "tt" / "command.log").unlink(), "no model bench log"),
+    (lambda t: (t["docs"] / "crossings.md").unlink(), "make crossings"),
+    (lambda t: (t["img"] / "core_layout.png").unlink(), "make layout-png"),
+    (lambda t: shutil.rmtree(t["sims"] / "settings"), "no run at"),
+    (lambda t: w(t["sims"] / "settings" / "spec" / "psrr" / "tt_hs_1.0_vctrl_0.1" / "run.log",
+                 "psrr_out_db_100k = -4.5\npsrr_out_db_1m = 4.1.2\n"), "is not a number"),
+    (lambda t: w(t["sims"] / "settings" / "spec" / "tzbias" / "ss_cold_hs_0.0_vctrl_1.0" / "run.log",
+                 "tz_dbohm_ib9 = 83.8\n"), "no figure tz_dbohm_ib10"),
+    (lambda t: w(t["run"] / "spec" / "noise" / "tt_hs_1_vctrl_1.0" / "run.log",
+                 "in_pa_rthz = 11.0\nload_noise_share_pct = 12.5\n"), "is not the printed in_pa_rthz"),
+    (lambda t: w(t["run"] / "spec" / "step" / "tt_hs_1_vctrl_1.0" / "post.log",
+                 "overshoot_pct = 4.0\ndelay50_ns = 10.0\n"), "want a rising and a falling"),
+    (lambda t: w(t["docs"] / "mismatch300.md", "# Mismatch\n\nno header line\n"), "Made by"),
+    (lambda t: w(t["run"] / "spec" / "ac" / "tt_hs_0_vctrl_0.2" / "run.log",
+                 "tz_dbohm = 69.5\ntz_dbohm = 69.7\nbw_mhz = 15\npeaking_db = 0.2\n"), "different values"),
+    (lambda t: shutil.copytree(t["run"] / "spec" / "ac" / "tt_hs_1_vctrl_1.0", t["run"] / "spec" / "ac" / "tt_hs_1.0_vctrl_1.00"),
+     "2 runs at tt"),
+])
+def test_broken_tree_fails(tree, breakage, message):
+    breakage(tree)
+    with pytest.raises(ds.DatasheetError, match=re.escape(message)):
+        ds.main(args_of(tree))
+    assert not tree["doc"].exists()
+
+
+def test_unsettled_step_record_fails(tree):
+    d = tree["run"] / "spec" / "step" / "ss_cold_hs_0_vctrl_0.7"
+    step_record(d / "step_out.txt", 1e-6, 20e-9)
+    with pytest.raises(ds.DatasheetError, match="does not settle within the record"):
+        ds.main(args_of(tree))
+
+
+def test_script_exits_non_zero_with_a_message(tree):
+    (tree["run"] / "spec" / "values.csv").unlink()
+    res = subprocess.run([sys.executable, str(ROOT / "tools" / "datasheet.py"), *args_of(tree)],
+                         capture_output=True, text=True, timeout=300)
+    assert res.returncode == 2
+    assert "values.csv" in res.stderr and "did not finish" in res.stderr
+
+
+def test_stale_runs_fail_unless_allowed(tree):
+    import os
+    os.utime(tree["run"] / "spec" / "values.csv", (0, 0))
+    with pytest.raises(ds.DatasheetError, match="changed after the runs"):
+        ds.main(args_of(tree))
+    assert ds.main(args_of(tree, "--allow-stale")) == 0
+    assert "**Sources changed after these runs**" in tree["doc"].read_text()
+
+
+def test_partial_page_says_so(tree):
+    assert ds.main(args_of(tree, "--corners", "tt")) == 0
+    text = tree["doc"].read_text()
+    assert "**A partial page**: corners tt only." in text
+    assert "| ss_cold | hs=1 |" not in text and "| tt | hs=1 | 0.1 |" in text
+
+
+# ---------------------------------------------------------------- the pieces
 
 def test_figures_reads_name_value_lines(tmp_path):
     log = tmp_path / "run.log"
-    log.write_text("Doing analysis\ntz_dbohm = 96.8\nbw_mhz = 17.19\n  note = x\n")
+    log.write_text("Doing analysis\ntz_dbohm = 96.8\nbw_mhz = 17.19\n  note = x\ntzm                 =  6.98e+04\n")
     assert ds.figures(log) == {"tz_dbohm": 96.8, "bw_mhz": 17.19}
 
 
 def test_missing_log_fails(tmp_path):
     with pytest.raises(ds.DatasheetError):
         ds.figures(tmp_path / "nothing.log")
+
+
+@pytest.mark.parametrize("text", ["tz_dbohm = nan\n", "tz_dbohm = 9.6.8\n", "tz_dbohm = 96.8dB\n"])
+def test_garbled_figure_fails(tmp_path, text):
+    log = w(tmp_path / "run.log", text)
+    with pytest.raises(ds.DatasheetError, match="is not a number"):
+        ds.figures(log)
 
 
 def test_missing_figure_fails(tmp_path):
@@ -33,6 +320,9 @@ def test_values_table_must_be_signoffs(tmp_path):
     bad.write_text("a,b\n1,2\n")
     with pytest.raises(ds.DatasheetError):
         ds.rows(bad)
+    bad.write_text("row,where,value,unit,netlist\nthd,tt,x,dB,schematic\n")
+    with pytest.raises(ds.DatasheetError, match="not a number"):
+        ds.worst(ds.rows(bad), "thd", max)
 
 
 def test_worst_picks_by_value_in_both_orders(tmp_path):
@@ -52,8 +342,59 @@ def test_figure_lists_keep_every_value_of_a_name(tmp_path):
                    "overshoot_pct = 5.0\ndelay50_ns = 14.8\n")
     vals = ds.figure_lists(log)
     assert vals == {"overshoot_pct": [4.8, 5.0], "delay50_ns": [14.4, 14.8]}
-    assert max(vals["overshoot_pct"]) == 5.0      # the worse of the two directions, in either order
-    log.write_text("overshoot_pct = 5.0\novershoot_pct = 4.8\n")
-    assert max(ds.figure_lists(log)["overshoot_pct"]) == 5.0
     with pytest.raises(ds.DatasheetError):
         ds.figure_lists(tmp_path / "nothing.log")
+
+
+def test_spread_in_either_order():
+    assert ds.spread([3.0, 9.5, 5.0]) == 6.5
+    assert ds.spread([9.5, 3.0]) == ds.spread([3.0, 9.5]) == 6.5
+    with pytest.raises(ds.DatasheetError):
+        ds.spread([])
+
+
+@pytest.mark.parametrize("name, parsed", [
+    ("tt_hs_1_vctrl_0.1", ("tt", {"hs": 1.0, "vctrl": 0.1})),
+    ("ss_cold_hs_1.0_vctrl_1.0", ("ss_cold", {"hs": 1.0, "vctrl": 1.0})),
+    ("ff_hot_temp_85.0_vdd_1.62", ("ff_hot", {"temp": 85.0, "vdd": 1.62})),
+    ("ss_cold", ("ss_cold", {})),
+    ("ss_cold_hs", None),
+    ("tt_hs_x", None),
+    ("sf_hot_hs_1", None),
+])
+def test_parse_folder(name, parsed):
+    assert ds.parse_folder(name) == parsed
+
+
+def test_law_error_is_zero_on_the_law():
+    tz = {("tt", 1, v): 96.0 + 20 * math.log10(v) for v in VCTRL}
+    assert all(abs(ds.law_error_db(tz, "tt", 1, v)) < 1e-12 for v in VCTRL)
+    tz[("tt", 1, 0.1)] += 0.5
+    assert ds.law_error_db(tz, "tt", 1, 0.1) == pytest.approx(0.5)
+
+
+# ---------------------------------------------------------------- the runs it reads are the ones made
+
+def test_make_datasheet_runs_the_sim_commands():
+    text = (ROOT / "Makefile").read_text()
+    m = re.search(r"^datasheet:.*\n((?:\t.*\n)+)", text, re.M)
+    assert m, "no datasheet target in the Makefile"
+    recipe = m.group(1).replace("\\\n", " ")
+    for cmd in ds.SIM_COMMANDS.values():
+        assert cmd.replace("signoff sim", "$(SIGNOFF) sim", 1) in recipe
+    assert "tools/datasheet.py" in recipe
+
+
+def test_benches_print_the_figures_read():
+    psrr = (ROOT / "benches" / "psrr.sp").read_text()
+    for k, _ in ds.PSRR_F:
+        for name in (f"psrr_out_db_{k}", f"psrr_in_nav_{k}"):
+            assert f'echo "{name} = $&{name}"' in psrr
+    tzb = (ROOT / "benches" / "tzbias.sp").read_text()
+    for n in ds.IBIAS_UA:
+        assert f'echo "tz_dbohm_ib{n} = ' in tzb and f'echo "bw_mhz_ib{n} = ' in tzb
+        assert f"alterparam ib = {n}u" in tzb
+    rng = (ROOT / "benches" / "range.sp").read_text()
+    for k in ds.RANGE_KEYS.values():
+        assert f'echo "range_ua_{k} = ' in rng and f'echo "swing_mv_{k} = ' in rng
+    assert "wrdata noise_spec.txt inoise_spectrum onoise_spectrum" in (ROOT / "benches" / "noise.sp").read_text()

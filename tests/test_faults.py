@@ -21,7 +21,7 @@ def test_patch_applies_and_says_so(patch, tmp_path):
     assert patch.read_text().splitlines()[0].startswith("Deliberate test bug")
     assert shutil.which("patch"), "patch is not installed"
     copy = tmp_path / "p"
-    for tree in ("cells", "layout"):
+    for tree in ("cells", "layout", "netlist"):
         shutil.copytree(ROOT / tree, copy / tree)
     r = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
     assert r.returncode == 0, r.stdout + r.stderr

@@ -409,3 +409,94 @@ def test_step_bench_and_its_post_agree(tools):
     assert r1 - r0 == pytest.approx(1e-9, rel=1e-6) and f1 - f0 == pytest.approx(1e-9, rel=1e-6)
     tend = si(re.search(r"^tran \S+ (\S+)", deck, re.M).group(1))
     assert tend >= fall + (fall - 0.0) - rise - 1e-12
+
+
+# ---- 1 % settling (the datasheet's figure, read from the step bench's records) ----
+
+def analytic_settle_ns(resp, band=0.01, t_max=3e-6):
+    """The last time the analytic unit response resp(x) (x from the step's start) is outside
+    1 +- band, found on a 1 ps grid and refined with brentq, less the input's 50 % point."""
+    x = np.arange(0, t_max, 1e-12 * 100)
+    e = np.abs(resp(x) - 1) - band
+    k = np.nonzero(e > 0)[0][-1]
+    xs = brentq(lambda u: abs(resp(np.array([u]))[0] - 1) - band, x[k], x[k + 1])
+    return (xs - EDGE / 2) * 1e9
+
+
+def test_first_order_settles_in_tau_ln_100():
+    tau, shift = 10e-9, 2e-9
+    t = time_axis(seed=30)
+    y = 0.6 + 0.1 * first_order(t, tau, shift)
+    r = step.step_from_samples(t, y, T0, EDGE)
+    ts = step.settling_from_samples(t, y, T0, r.initial, r.final, EDGE)
+    # 1 - exp(-x/tau) enters 0.99 at x = tau ln 100 = 46.05 ns
+    assert ts == pytest.approx((shift + tau * np.log(100) - EDGE / 2) * 1e9, abs=0.05)
+    # a 2 % band: tau ln 50, 6.9 ns earlier
+    ts2 = step.settling_from_samples(t, y, T0, r.initial, r.final, EDGE, band=0.02)
+    assert ts2 == pytest.approx((shift + tau * np.log(50) - EDGE / 2) * 1e9, abs=0.05)
+
+
+@pytest.mark.parametrize("zeta", [0.3, 0.5])
+def test_underdamped_settling_rising_and_falling(zeta):
+    wn = 2 * np.pi * 20e6
+    t = time_axis(seed=31)
+    expected = analytic_settle_ns(lambda x: second_order(x + T0, zeta, wn))
+    for sign in (1, -1):
+        y = 0.9 + sign * 0.1 * second_order(t, zeta, wn)
+        r = step.step_from_samples(t, y, T0, EDGE)
+        ts = step.settling_from_samples(t, y, T0, r.initial, r.final, EDGE)
+        assert ts == pytest.approx(expected, abs=0.3)
+    # the ringing takes longer than the 50 % delay by far, and longer at the lower damping
+    assert expected > 3 * r.delay50_ns
+
+
+def test_slow_tail_sets_the_settling_time():
+    """A fast main response with a 2 % tail of 200 ns: the tail, not the edge, sets the 1 % time."""
+    t = time_axis(seed=32)
+    y = 0.5 + 0.1 * (0.98 * first_order(t, 5e-9) + 0.02 * first_order(t, 200e-9))
+    r = step.step_from_samples(t, y, T0, EDGE)
+    ts = step.settling_from_samples(t, y, T0, r.initial, r.final, EDGE)
+    # 0.02 exp(-x/200n) = 0.01 at x = 200n ln 2 = 138.6 ns (the fast part long gone)
+    assert ts == pytest.approx((200e-9 * np.log(2) - EDGE / 2) * 1e9, abs=0.3)
+
+
+def test_record_that_does_not_settle_fails():
+    t = time_axis(seed=33)
+    y = 0.5 + 0.1 * first_order(t, 1e-6)        # still rising 1.5 % across the final window
+    r = step.step_from_samples(t, y, T0, EDGE)
+    with pytest.raises(MeasureError, match="does not settle within the record"):
+        step.settling_from_samples(t, y, T0, r.initial, r.final, EDGE)
+
+
+def test_settling_bad_inputs_fail():
+    t = time_axis(seed=34)
+    y = 0.5 + 0.1 * first_order(t, 10e-9)
+    with pytest.raises(MeasureError, match="no step"):
+        step.settling_from_samples(t, y, T0, 0.5, 0.5, EDGE)
+    with pytest.raises(MeasureError, match="band"):
+        step.settling_from_samples(t, y, T0, 0.5, 0.6, EDGE, band=0.0)
+    with pytest.raises(MeasureError, match="not inside the record"):
+        step.settling_from_samples(t, y, 5e-6, 0.5, 0.6, EDGE)
+    with pytest.raises(MeasureError, match="NaN"):
+        step.settling_from_samples(t, np.where(t > 2e-6, np.nan, y), T0, 0.5, 0.6, EDGE)
+
+
+@pytest.mark.parametrize("rising_slow", [True, False])
+def test_both_ways_settling_known_answers_in_either_direction(rising_slow):
+    """Unequal settling each way, and swapped over: each figure must be its own direction's."""
+    slow, fast = LAG(40e-9), LAG(8e-9)
+    t = both_ways_axis(seed=35)
+    y = up_and_down(t, slow, fast) if rising_slow else up_and_down(t, fast, slow)
+    ts_rise, ts_fall = step.both_ways_settling(t, y, T_RISE, T_FALL, EDGE)
+    slow_ns = (40e-9 * np.log(100) - EDGE / 2) * 1e9        # 183.7 ns
+    fast_ns = (8e-9 * np.log(100) - EDGE / 2) * 1e9         # 36.3 ns
+    expected = (slow_ns, fast_ns) if rising_slow else (fast_ns, slow_ns)
+    assert (ts_rise, ts_fall) == pytest.approx(expected, abs=0.1)
+
+
+def test_both_ways_settling_keeps_the_record_checks():
+    t = both_ways_axis(seed=36)
+    lag = LAG(10e-9)
+    y = 0.4 - 0.1 * shifted(lag, t, T_RISE) + 0.1 * shifted(lag, t, T_FALL)
+    with pytest.raises(MeasureError, match="swapped edge"):
+        step.both_ways_settling(t, y, T_RISE, T_FALL, EDGE)

@@ -120,3 +120,18 @@ extraction from the last items on), during the rebuild of the second conveyor (d
 Still missed after these attempts (signoff/pending holds each with its best figure): the transistors'
 delay spread (the range bottoms' large-signal step in the core: 6.8 to 9.7 ns against 4) and the core's
 follower loop at full-scale current at the range bottoms (the input range, not the second conveyor).
+
+## The model rebuilt from block runs
+
+Met in `signoff sim signoff/dahtia.toml model --corner C` runs and in scratch runs of single leaves (the
+core extracted, the other leaves as schematics).
+
+25. **The model's row could not fail, then could not be built** (review 11). The first model's law and
+   dynamics were fitted to the very whole-receiver runs it was compared with (0.001 to 0.04 dB whatever the
+   circuit), and on the rebuilt second conveyor its cubic denominator, quadratic in VCTRL, went unstable
+   (a3 < 0 at vctrl = 0.47) and the bench stopped. Fix: the model built block by block (model/fit.py, each
+   block fitted on its own runs): tz_err_db 0.020, 0.021 and 0.038 dB at tt, ss_cold and ff_hot. Two misses
+   on the way: the first chaining of the block responses took cci2's Z output conductance at node C
+   (0.55 uS) with the wrong sign and read 0.42 dB high (with the right sign 0.01 dB); and the core's
+   responses normalised at 10 kHz, where D7's doublet already acts, biased the dynamics fit (0.27 deg
+   left on an exact synthetic response; normalised at 10 Hz, where the model's response is 1: 0.0003 deg).
