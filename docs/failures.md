@@ -135,3 +135,18 @@ core extracted, the other leaves as schematics).
    (0.55 uS) with the wrong sign and read 0.42 dB high (with the right sign 0.01 dB); and the core's
    responses normalised at 10 kHz, where D7's doublet already acts, biased the dynamics fit (0.27 deg
    left on an exact synthetic response; normalised at 10 Hz, where the model's response is 1: 0.0003 deg).
+
+## Rows left open, with their analysis
+
+26. **The core's follower loop is dead at full scale at the range bottoms** (row loop_alive, review 12; the
+   stab bench reads -12.7 to -19.4 dB there, every other loop and state 23 dB or more). Full scale is the
+   photocurrent that moves OUT by 300 mV: 0.3 V / 7.0 kOhm = 43 uA at the hs=1 bottom (tt), 214 uA at the
+   hs=0 bottom, of which the core takes a fifth, 43 uA; with its 10 uA dark current M6 must carry about
+   53 uA. In triode I6 = beta6 * (VGT * VC1 - VC1^2/2); the dark point (10 uA at VGT 0.47 V, VC1 0.15 V)
+   gives beta6 = 169 uA/V^2, so 53 uA needs VGT = 2.2 V, while the follower's source M9 leaves G at most
+   about 1.1 V over Vt at 1.8 V: the core tops out near 26 uA, an input range of about 16 uA (the range
+   bench: 16.2 uA at tt). Widening M6/M7 threefold puts the dark VGT near 0.16 V, under VC2 = 0.3 V, so M7
+   leaves triode at the top setting; a threefold VC1 cuts the gain threefold, which a threefold R would have
+   to win back at node C (its swing, its pole and the converter's noise). The full-scale state of the range
+   bottoms lies outside this core's input range (architecture section 5 names that second limit); no circuit
+   attempt has been made, and the row stays open with -19.4 dB.
