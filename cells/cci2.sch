@@ -201,7 +201,7 @@ C {lab_pin.sym} 920 1200 0 1 {name=l45 sig_type=std_logic lab=VSS}
 T {IS = 6 uA (0.6 of the NB unit 8/4) out of node R: the diode's standing current no longer hangs on the replica's difference} 990 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1440 0 0 {name=Mzs
 L=4
-W=2.4
+W=3.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -215,7 +215,7 @@ C {lab_pin.sym} 220 1410 0 1 {name=l46 sig_type=std_logic lab=Z}
 C {lab_pin.sym} 180 1440 0 0 {name=l47 sig_type=std_logic lab=NBS}
 C {lab_pin.sym} 220 1470 0 1 {name=l48 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 1440 0 1 {name=l49 sig_type=std_logic lab=VSS}
-T {3 uA of IS taken off again at Z: Z idles at ~3 uA, so node C keeps its idle level R*(2 uA + 3 uA) above the output stage's VGS} 290 1420 0 0 0.2 0.2 {}
+T {4.5 uA of IS taken off again at Z: Z idles at ~2.5 uA, so the part of C's idle level that moves with R stays small (the converter's tracking current sets the rest)} 290 1420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1440 0 0 {name=Mot
 L=1
 W=4
@@ -246,10 +246,10 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 220 1710 0 1 {name=l54 sig_type=std_logic lab=OA}
-C {lab_pin.sym} 180 1680 0 0 {name=l55 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 180 1680 0 0 {name=l55 sig_type=std_logic lab=YF}
 C {lab_pin.sym} 220 1650 0 1 {name=l56 sig_type=std_logic lab=TO}
-C {lab_pin.sym} 220 1680 0 1 {name=l57 sig_type=std_logic lab=VDD}
-T {slow precise pair, Y side: 384 um2 each sets D7's offset (0.86 mV sigma with the mirror, 40 samples at ss_cold); regular Vt leaves its tail room at 1.62 V} 290 1660 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 1680 0 1 {name=l57 sig_type=std_logic lab=TO}
+T {slow precise pair, Y side: 384 um2 each sets D7's offset (0.86 mV sigma with the mirror, 40 samples at ss_cold); regular Vt leaves its tail room at 1.62 V; body on TO, the pair in its own well: with the body on VDD the body effect moved TO with the supply, and the pair's gate passed it to VC2 (0.17 V/V at 1 MHz)} 290 1660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 1680 0 0 {name=Mo2
 L=8
 W=48
@@ -265,8 +265,8 @@ spiceprefix=X
 C {lab_pin.sym} 920 1710 0 1 {name=l58 sig_type=std_logic lab=VS}
 C {lab_pin.sym} 880 1680 0 0 {name=l59 sig_type=std_logic lab=XF}
 C {lab_pin.sym} 920 1650 0 1 {name=l60 sig_type=std_logic lab=TO}
-C {lab_pin.sym} 920 1680 0 1 {name=l61 sig_type=std_logic lab=VDD}
-T {slow pair, X side, through Rf} 990 1660 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 1680 0 1 {name=l61 sig_type=std_logic lab=TO}
+T {slow pair, X side, through Rf; body on TO, in the pair's well} 990 1660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 1920 0 0 {name=Rf
 W=0.35
 L=1000
@@ -311,7 +311,7 @@ C {lab_pin.sym} 180 2160 0 0 {name=l70 sig_type=std_logic lab=OA}
 C {lab_pin.sym} 220 2190 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 2160 0 1 {name=l72 sig_type=std_logic lab=VSS}
 T {slow mirror, output side: VS} 290 2140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 2160 0 0 {name=Mcs
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 2160 0 0 {name=Mcs
 L=20
 W=20
 nf=1
@@ -320,14 +320,14 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 920 2190 0 1 {name=l73 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 920 2190 0 1 {name=l73 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 880 2160 0 0 {name=l74 sig_type=std_logic lab=VS}
-C {lab_pin.sym} 920 2130 0 1 {name=l75 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 920 2160 0 1 {name=l76 sig_type=std_logic lab=VDD}
-T {3.4 pF PMOS cap to VDD, inverted (VS ~0.75 V): integrates the slow loop, which stays far below the fast loop} 990 2140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 2130 0 1 {name=l75 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 2160 0 1 {name=l76 sig_type=std_logic lab=VSS}
+T {2.9 pF low-Vt NMOS cap to VSS, inverted at every corner (VS ~0.76 V): integrates the slow loop, which stays far below the fast loop; on VSS, the rail of OA that VS is compared with (a PMOS cap to VDD put the supply ripple between the trim pair's gates, D7 0.33 V/V at 1 MHz, and was barely inverted: 1.0 pF at ss_cold)} 990 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 2400 0 0 {name=Mxt
 L=1
 W=4
@@ -413,3 +413,13 @@ C {lab_pin.sym} 180 2880 0 0 {name=l94 sig_type=std_logic lab=NBS}
 C {lab_pin.sym} 220 2910 0 1 {name=l95 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 2880 0 1 {name=l96 sig_type=std_logic lab=VSS}
 T {2 uA (0.2 of the NB unit) into the PL diode} 290 2860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 900 2880 0 0 {name=Ry
+W=0.35
+L=1000
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 900 2850 0 1 {name=l97 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 900 2910 0 1 {name=l98 sig_type=std_logic lab=YF}
+C {lab_pin.sym} 880 2880 0 0 {name=l99 sig_type=std_logic lab=VSS}
+T {0.93 MOhm, as Rf: keeps the slow pair's ~2 pF of gate, and the noise and supply ripple of its tail node, off VC2 above ~100 kHz} 990 2860 0 0 0.2 0.2 {}

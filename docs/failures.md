@@ -150,3 +150,80 @@ core extracted, the other leaves as schematics).
    to win back at node C (its swing, its pole and the converter's noise). The full-scale state of the range
    bottoms lies outside this core's input range (architecture section 5 names that second limit); no circuit
    attempt has been made, and the row stays open with -19.4 dB.
+
+## The output path at the 1.62 V crossings
+
+Met in `tools/crossings.py` runs (thd, headroom, step, ac, bwspread at the eight crossings, schematic core)
+and `signoff sim signoff/dahtia.toml BENCH --corner C` runs at the locked corners (extracted core), with DC
+sweeps of the photocurrent to read each stage's static transfer.
+
+27. **THD -23.7 to -34.0 dB at seven of eight crossings, -34.2 dB at ss_cold.** The static transfer of each
+   stage showed the main conveyor's Z copy Mpz against its diode Mp as the worst stage (-25.8 dB at
+   fs/high R/85 C, where its incremental copy gain fell from 0.98 to 0.79 across the swing): node C's top
+   reached 1.15 to 1.23 V, 0.39 to 0.47 V under VDD, at Mpz's triode edge (VDSAT 0.39 V on slow PMOS). C
+   swung 0.36 V for 300 mV at OUT (the output stage's input device lost ~16% of its gain to body effect)
+   and idled 0.21 to 0.36 V above the output stage's VGS, R * 6.6 uA of it in direct proportion to the
+   load resistor (39 to 53 kOhm over the crossings). Fix (attempt 1): the output stage's input device M1
+   (and its replica Mr1 in cells/cvc) with its body on its source in its own p-well (gain ~0.97, C swings
+   0.31 V, VGS1 50 to 80 mV lower); a wider shunt M2 (VDSAT 0.06 to 0.09 V); the converter's I0 taken from
+   the tracking copies (1.43 VST/R) with 0.5 uA fixed, and 4.5 uA of IS taken off at Z, so OUT idles 0.16
+   to 0.29 V over every corner and crossing; R 91 squares (TZ 0.4 dB above the first cut: function 2.20 dB
+   worst). THD -36.3 to -42.1 dB at six crossings, -41.6 dB at ss_cold; -32.2 and -31.4 dB remain at
+   ss and fs with low R at 85 C (item 31).
+28. **The plain FVF's window with a low-VDSAT shunt.** With M2 at W/L 6 the shunt's VGS fell to 0.60 to
+   0.69 V, and M1's drain (= M2's gate) left M1 49 mV into triode at the top of the swing at sf/high R/85 C.
+   Fix: a low-Vt follower Msf (body on its source, ~1.4 uA into a 0.43 MOhm load) between M1's drain D1 and
+   the shunt's gate: D1 sits 0.38 to 0.49 V higher, M1 keeps 0.33 V or more, MI 0.18 V or more.
+29. **The level-shifted FVF at 15 deg.** With the compensation left on the shunt's gate behind the follower,
+   and a 4/0.5 follower at 1 uA, the loop crossed at 41 MHz with 15 deg (the follower's pole near the
+   crossing); 0.6 pF on D1 gave 62 to 67 deg at 26 MHz. Fix: 1.2 pF on D1, the loop's high-impedance node,
+   M2 at L = 0.5: 74 deg at ~13.5 MHz at tt, ss_cold and ff_hot. The stage still follows C up to
+   gm1/200 fF, so the receiver's bandwidth rose (tt 15.6 -> 17.6 MHz worst).
+30. **Noise 5.67 to 6.09 pA/rtHz on the way.** A 1:3 tracking copy (to save its branch current) raised the
+   input noise by 0.15 pA/rtHz; an RC filter on the copies' gate line (0.93 MOhm, ~1.3 pF) made it 6.09,
+   the resistor's own noise at 1 MHz being larger than the diode's it was meant to filter; the replica's
+   follower source MF on a weak-inversion line PL (4/1 at 1 uA) passed the line's noise 1:1 into node R
+   (+0.09 pA/rtHz; a noiseless copy of the line's voltage, used to locate it, did not help, a noiseless
+   MF bias would have). Fix: the 1:2 copy with its mirror at L = 8 (W/L 1.25), and PL in moderate
+   inversion (4/2 at 2 uA): 5.51 pA/rtHz at tt (5.52 before), MF and Mot 0.12 V or more from triode.
+31. **THD at ss and fs with low R at 85 C stays under -34 dB** (-32.2 and -31.4 dB). In the transient the
+   core's own M7 current already reads -32.0 dB at fs/low R (-34.1 at ss/low R): there the core's gate G
+   runs 1.10 to 1.25 V at 1.62 V, its follower source M9 (PB) loses 3% of its current near triode and M6's
+   drain moves 3 mV of 140 mV, so the triode pair's ratio moves with the signal. Attempt 2: Mp and Mpz at
+   12/3 (L = 3): -33.2 and -32.7 dB, not taken (the Z copy's fault patch names the 6/1.5 devices, node R's
+   capacitance doubles, and the core's -32.0 dB stays). Attempt 3: the replica's X and Z devices at 27/3
+   (less of its Z copy's output conductance at node R): -32.2 and -31.2 dB, no gain. The rest lies in the
+   drawn core (cells/core.sch, layout/core.tcl), not in the output path.
+32. **The 100 mV step reaches 64 to 66 mV at low R and 85 C** (89 to 93 mV at high R, 95 to 96 mV at
+   ff/0 C). Not the output stage: in a DC sweep at ss/low R/85 C, hs=1, vctrl=0.1, with 14 uA of the
+   16 uA step, M2 keeps 77 to 143 mV from triode, while the core's follower source M9 is 121 mV into
+   triode (its current falls from 8.7 to 6.4 uA) and M6 takes 11.8 uA of the 14 uA: the core's input
+   range at the range bottoms (item 26), left as it is.
+
+## Supply rejection
+
+Met in `signoff sim signoff/dahtia.toml psrr --corner C` runs (benches/psrr.sp, extracted core) and scratch
+ac runs with the supply alone rippled, each block on its own supply source, and single devices' supply
+terminals rippled.
+
+33. **Ripple on VDD reached OUT at +4 dB at 1 MHz at the range bottoms, +13.5 dB at 10 MHz at the top**
+   (tt; input-referred 8.6 uA/V at the top, 1.1 mA/V at the hs=0 bottom, 1 MHz). Paths, by block at tt, top,
+   1 MHz: cci1 0.71 V/V of OUT, cci2 0.60, cci2r 0.09, cvc 0.05, core 0.04, partly cancelling. In cci2 the
+   slow loop's integrating capacitor Mcs was a PMOS cap to VDD (so VS rode the supply against OA on VSS,
+   between the trim pair's gates: D7 0.33 V/V), and the slow pair's body sat on VDD (the body effect moved
+   its tail, and 384 um2 of gate passed it to VC2: 0.17 V/V); M7 turns D7's ripple into signal current,
+   g7 * v, about 42 uA/V at vctrl = 0.1. In cci2r the MOS cap Mcc to VSS held the X/Z gate still against the
+   supply, so the Z copy fed the ripple into N7. Fix: Mcs a low-Vt NMOS cap to VSS (2.9 pF at every corner;
+   the PMOS cap had been 1.0 pF at ss_cold), the slow pair's body on its tail in its own well, with 0.93 MOhm
+   (Ry) from VC2 to its Y gate as Rf has on the X side (the body change alone added 0.13 pA/rtHz), and cci2r's
+   cap an 80 fF MIM to VDD. Range bottoms at 1 MHz: -22 to -31 dB at every corner; noise 5.52 -> 5.43
+   pA/rtHz; every row unchanged. The slow trim loop, read at a break at Mx1's gate in a scratch run (the stab
+   bench has no break there), went from 47 deg at ss_cold to 62 to 66 deg at every corner. Not met: 10 MHz at
+   every setting and 1 MHz at the top (-4 to -6 dB at the top at 1 MHz, +12 to +15 dB at 10 MHz). What remains
+   is cci1's X node: its X units are PMOS on VDD and the 3.2 pF Miller capacitor makes them a diode at high
+   frequency, so IN follows VDD, and the current that charges the photodiode's 1 pF is conveyed to Z as if it
+   were photocurrent (61 of 73 uA/V input-referred at 10 MHz; with 0.01 pF on IN that part falls sixfold).
+   A ground-referenced X node needs VDD - VSG(X) >= VREF + ~0.15 V: regular-Vt X units take VSG 1.05 V at
+   ss_cold, leaving their gate at 0.57 V against IN at 0.89 V; low-Vt units leave ~0.1 V in the dark and
+   nothing at full scale. That is an architecture decision (the input conveyor's topology, or VREF and the
+   supply window), left open: no row holds supply rejection, and the datasheet states it.
