@@ -164,8 +164,8 @@ def deck_core(header: str, netlist: str, vdd: float, rconv: float, i0: float) ->
               "Vvc2 VC2 0 0.1",
               f"Iin VDD ZIN dc {IBIAS:g} ac 1", f"Iinr VDD ZR dc {IBIAS:g}",
               "xcore vdd_core 0 ZIN ZR D7 D16 VC1 PB core_n core_n rep_n rep_n core",
-              "xcci2 vdd_cci2 0 VC2 D7 C N7 IBIAS PB cci2_n cci2_n cci2",
-              "xcci2r vdd_cci2r 0 VC2 D16 N7 IBIAS PB cci2r_n cci2r_n cci2r",
+              "xcci2 vdd_cci2 0 VC2 D7 C N7 IBIAS PB cci2_n cci2_n cci2t_n cci2t_n cci2",
+              "xcci2r vdd_cci2r 0 VC2 D16 N7 IBIAS PB cci2r_n cci2r_n cci2rt_n cci2rt_n cci2r",
               f"Vc C 0 dc {rconv * (i0 + 4e-6):.6g} ac 0",
               ".control", "set num_threads=1", "set wr_singlescale"]
     for k, v in enumerate(VC2_BLOCK):

@@ -19,6 +19,8 @@ C {iopin.sym} -300 240 0 0 {name=p7 lab=NB}
 C {iopin.sym} -300 280 0 0 {name=p8 lab=PB}
 C {iopin.sym} -300 320 0 0 {name=p9 lab=CCI2_D}
 C {iopin.sym} -300 360 0 0 {name=p10 lab=CCI2_G}
+C {iopin.sym} -300 400 0 0 {name=p11 lab=CCI2T_D}
+C {iopin.sym} -300 440 0 0 {name=p12 lab=CCI2T_G}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=Mg
 L=0.5
 W=24
@@ -262,7 +264,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 920 1710 0 1 {name=l58 sig_type=std_logic lab=VS}
+C {lab_pin.sym} 920 1710 0 1 {name=l58 sig_type=std_logic lab=CCI2T_D}
 C {lab_pin.sym} 880 1680 0 0 {name=l59 sig_type=std_logic lab=XF}
 C {lab_pin.sym} 920 1650 0 1 {name=l60 sig_type=std_logic lab=TO}
 C {lab_pin.sym} 920 1680 0 1 {name=l61 sig_type=std_logic lab=TO}
@@ -306,11 +308,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 220 2130 0 1 {name=l69 sig_type=std_logic lab=VS}
+C {lab_pin.sym} 220 2130 0 1 {name=l69 sig_type=std_logic lab=CCI2T_D}
 C {lab_pin.sym} 180 2160 0 0 {name=l70 sig_type=std_logic lab=OA}
 C {lab_pin.sym} 220 2190 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 2160 0 1 {name=l72 sig_type=std_logic lab=VSS}
-T {slow mirror, output side: VS} 290 2140 0 0 0.2 0.2 {}
+T {slow mirror, output side: VS (the slow loop's output, port CCI2T_D: the level above joins it to the trim pair's gate CCI2T_G, where benches/stab.sp breaks the slow loop)} 290 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 2160 0 0 {name=Mcs
 L=20
 W=20
@@ -324,7 +326,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 920 2190 0 1 {name=l73 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 880 2160 0 0 {name=l74 sig_type=std_logic lab=VS}
+C {lab_pin.sym} 880 2160 0 0 {name=l74 sig_type=std_logic lab=CCI2T_D}
 C {lab_pin.sym} 920 2130 0 1 {name=l75 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 2160 0 1 {name=l76 sig_type=std_logic lab=VSS}
 T {2.9 pF low-Vt NMOS cap to VSS, inverted at every corner (VS ~0.76 V): integrates the slow loop, which stays far below the fast loop; on VSS, the rail of OA that VS is compared with (a PMOS cap to VDD put the supply ripple between the trim pair's gates, D7 0.33 V/V at 1 MHz, and was barely inverted: 1.0 pF at ss_cold)} 990 2140 0 0 0.2 0.2 {}
@@ -358,7 +360,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 920 2430 0 1 {name=l81 sig_type=std_logic lab=AM}
-C {lab_pin.sym} 880 2400 0 0 {name=l82 sig_type=std_logic lab=VS}
+C {lab_pin.sym} 880 2400 0 0 {name=l82 sig_type=std_logic lab=CCI2T_G}
 C {lab_pin.sym} 920 2370 0 1 {name=l83 sig_type=std_logic lab=TX}
 C {lab_pin.sym} 920 2400 0 1 {name=l84 sig_type=std_logic lab=VDD}
 T {trim pair: VS steers current into the mirror diode (D7 high: VS falls, more current here, Mg's gate falls) ...} 990 2380 0 0 0.2 0.2 {}

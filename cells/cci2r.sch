@@ -16,6 +16,8 @@ C {iopin.sym} -300 200 0 0 {name=p6 lab=NB}
 C {iopin.sym} -300 240 0 0 {name=p7 lab=PB}
 C {iopin.sym} -300 280 0 0 {name=p9 lab=CCI2R_D}
 C {iopin.sym} -300 320 0 0 {name=p10 lab=CCI2R_G}
+C {iopin.sym} -300 360 0 0 {name=p11 lab=CCI2RT_D}
+C {iopin.sym} -300 400 0 0 {name=p12 lab=CCI2RT_G}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=Mc
 L=0.5
 W=2
@@ -29,7 +31,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 220 -30 0 1 {name=l1 sig_type=std_logic lab=CCI2R_D}
-C {lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=VBC}
+C {lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=CCI2RT_G}
 C {lab_pin.sym} 220 30 0 1 {name=l3 sig_type=std_logic lab=X}
 C {lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
 T {follower input device at 1 uA} 290 -20 0 0 0.2 0.2 {}
@@ -113,7 +115,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 220 990 0 1 {name=l33 sig_type=std_logic lab=VBC}
+C {lab_pin.sym} 220 990 0 1 {name=l33 sig_type=std_logic lab=CCI2RT_D}
 C {lab_pin.sym} 180 960 0 0 {name=l34 sig_type=std_logic lab=X}
 C {lab_pin.sym} 220 930 0 1 {name=l35 sig_type=std_logic lab=TO}
 C {lab_pin.sym} 220 960 0 1 {name=l36 sig_type=std_logic lab=TO}
@@ -164,11 +166,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 920 1170 0 1 {name=l45 sig_type=std_logic lab=VBC}
+C {lab_pin.sym} 920 1170 0 1 {name=l45 sig_type=std_logic lab=CCI2RT_D}
 C {lab_pin.sym} 880 1200 0 0 {name=l46 sig_type=std_logic lab=OA}
 C {lab_pin.sym} 920 1230 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 1200 0 1 {name=l48 sig_type=std_logic lab=VSS}
-T {mirror load, output side: VBC = VC2 + VGS(Mc)} 990 1180 0 0 0.2 0.2 {}
+T {mirror load, output side: VBC = VC2 + VGS(Mc), the DC loop's output (port CCI2RT_D: the level above joins it to Mc's gate CCI2RT_G, where benches/stab.sp breaks the DC loop)} 990 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1440 0 0 {name=Mcb
 L=20
 W=20
@@ -182,7 +184,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 220 1410 0 1 {name=l49 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 180 1440 0 0 {name=l50 sig_type=std_logic lab=VBC}
+C {lab_pin.sym} 180 1440 0 0 {name=l50 sig_type=std_logic lab=CCI2RT_D}
 C {lab_pin.sym} 220 1470 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 1440 0 1 {name=l52 sig_type=std_logic lab=VSS}
 T {3.4 pF: the DC loop stays below 1 MHz, under the follower loop} 290 1420 0 0 0.2 0.2 {}

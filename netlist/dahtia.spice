@@ -8,6 +8,7 @@
 * of metal 1/2 at ~0.1 fF/um); they are dropped net by net once the blocks that they join are drawn.
 .subckt dahtia_open VDD VSS IN VREF VCTRL IBIAS RANGE OUT
 + cci1_d cci1_g core_d core_g rep_d rep_g cci2_d cci2_g cci2r_d cci2r_g fvf_d fvf_g
++ cci2t_d cci2t_g cci2rt_d cci2rt_g
 xbias  VDD VSS IBIAS PB PC NC bias
 xrng   VDD VSS RANGE HS HSB range_drv
 xcci1  VDD VSS VREF IN ZIN ZR HS HSB IBIAS NC PB PC cci1_d cci1_g cci1
@@ -15,9 +16,9 @@ xctrl  VDD VSS VCTRL VC1 VC2 ctrl
 xcore  VDD VSS ZIN ZR D7 D16 VC1 PB core_d core_g rep_d rep_g core
 * main second conveyor: holds D7 at VC2, passes M7's current to N7, where the replica's copy of the dark
 * current is taken off; its Z feeds the converter load
-xcci2  VDD VSS VC2 D7 C N7 IBIAS PB cci2_d cci2_g cci2
+xcci2  VDD VSS VC2 D7 C N7 IBIAS PB cci2_d cci2_g cci2t_d cci2t_g cci2
 * replica second conveyor: holds D16 at VC2; its Z supplies M7's dark current into N7
-xcci2r VDD VSS VC2 D16 N7 IBIAS PB cci2r_d cci2r_g cci2r
+xcci2r VDD VSS VC2 D16 N7 IBIAS PB cci2r_d cci2r_g cci2rt_d cci2rt_g cci2r
 xcvc   VDD VSS C PB cvc
 xfvf   VDD VSS C OUT PB fvf_d fvf_g fvf
 Cw_in   IN   VSS 20f
@@ -51,10 +52,15 @@ Cw_rep   rep_d   VSS 10f
 Cw_cci2  cci2_d  VSS 10f
 Cw_cci2r cci2r_d VSS 10f
 Cw_fvf   fvf_d   VSS 10f
+* the two slow loops' nets stay inside their leaves (~20 um): the slow pair's output to the trim pair
+* (cci2t), the DC loop's output to the follower's gate (cci2rt)
+Cw_cci2t  cci2t_d  VSS 2f
+Cw_cci2rt cci2rt_d VSS 2f
 .ends dahtia_open
 
 * the receiver as used: every loop closed
 .subckt dahtia VDD VSS IN VREF VCTRL IBIAS RANGE OUT
 xo VDD VSS IN VREF VCTRL IBIAS RANGE OUT
-+ cci1_n cci1_n core_n core_n rep_n rep_n cci2_n cci2_n cci2r_n cci2r_n fvf_n fvf_n dahtia_open
++ cci1_n cci1_n core_n core_n rep_n rep_n cci2_n cci2_n cci2r_n cci2r_n fvf_n fvf_n
++ cci2t_n cci2t_n cci2rt_n cci2rt_n dahtia_open
 .ends dahtia
