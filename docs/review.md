@@ -28,4 +28,4 @@ core extracted from its layout, the other leaves schematic), `make mismatch300` 
 | 12 | the stability row printed margins without showing each loop alive: CCI1's return ratio had right-half-plane open-loop poles; loops not read at full scale | CCI1's Miller capacitor moved to the gate side of its loop break (cells/cci1), so the opened loop holds no Miller loop of its own and its return ratio is open-loop stable | `benches/stab.sp` reads every loop in the dark, at the step current and at full scale (0.3 V/TZ); scripts/loopgain.py prints loop_dc_db with the loop DC gain floor (the loop_alive row, >= 20 dB; a loop below it gets no margin) and refuses a loop whose phase shows an open-loop right-half-plane pole; tests/test_loopgain.py (a dead loop, a loop broken inside its own Miller loop, the dark, step and full-scale files) | gone for the reading: CCI1 read at its new break (85.9 deg, 0.36 MHz, 99.3 dB), every loop's DC gain printed with a 20 dB floor (row loop_alive), every loop read at full scale; the row shows a real open item: the core's follower at full scale at the range bottoms (-12.7 to -19.4 dB), signoff/pending |
 | C1 | node C leaves the output stage's window when resistors and transistors vary apart | I0 = VGS of a replica of the follower's input device over a res_high_po resistor of the load's type, plus 2 uA (cells/cvc) | `make crossings` (ac, thd) | gone: C idles at 0.70 to 0.81 V over the four crossings; THD -41.6 dB at slow/low R, -42.4 dB at fast/high R (limit -34), crossing runs |
 | C2 | the core's gate drive at slow, 1.62 V, 85 C | low-Vt M6/M7 and replica from the start | `make crossings` (step, ac, thd) at slow/high R/85 C/1.62 V | open for THD: -33.5 dB there, 0.5 dB over the limit (signoff/pending, crossings); the rest gone: the 100 mV step reaches 96.4 and 96.3 mV at both range bottoms, 96.9 and 63.3 dBOhm, 11.9 and 5.5 MHz, crossing runs |
-| C3 | VREF must carry the photocurrent, but the benches drive it from an ideal source | CCI1 senses Y with a differential pair: VREF drives two gates and carries no DC current | `benches/power.sp` (the VREF source delivers under 1e-20 W); every bench drives VREF through 10 kOhm | gone for the current; open beyond 10 kOhm, the largest source impedance the datasheet states: no run sweeps it (signoff/pending, review_case_vref_impedance); the 10 kOhm's noise reaches the input as about 0.1 pA/rtHz at 1 MHz (hand figure: 13 nV/rtHz into the 1.2 pF at IN) |
+| C3 | VREF must carry the photocurrent, but the benches drive it from an ideal source | CCI1 senses Y with a differential pair: VREF drives two gates and carries no DC current | `benches/power.sp` (the VREF source delivers under 1e-20 W); every bench drives VREF through 10 kOhm; `benches/vrefz.sp` (no row) sweeps that source resistance | gone: `signoff sim signoff/dahtia.toml vrefz --corner tt` (extracted core, top setting): with 10 kOhm, 100 kOhm and 1 MOhm, V(IN) - VREF stays -9.15 mV and TZ 98.05 dBOhm; the input-referred noise at 1 MHz is 5.42, 5.43 and 5.54 pA/rtHz (the resistor's noise voltage on IN charges the photodiode's 1 pF), so a source of up to 100 kOhm costs under 0.02 pA/rtHz |
