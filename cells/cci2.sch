@@ -23,7 +23,7 @@ C {iopin.sym} -300 400 0 0 {name=p11 lab=CCI2T_D}
 C {iopin.sym} -300 440 0 0 {name=p12 lab=CCI2T_G}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=Mg
 L=0.5
-W=24
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -37,7 +37,7 @@ C {lab_pin.sym} 220 -30 0 1 {name=l1 sig_type=std_logic lab=R}
 C {lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=CCI2_G}
 C {lab_pin.sym} 220 30 0 1 {name=l3 sig_type=std_logic lab=X}
 C {lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {regulated common gate: carries all of M7's current (4 to 45 uA), so its gm times the loop's gain holds D7; 24/0.5, low Vt: its VGS stays under the fast pair's drain limit at 45 uA, and its gate capacitance is the loop's compensation (~77 deg at VC2 = 0.3 V, 89 deg at 30 mV, tt)} 290 -20 0 0 0.2 0.2 {}
+T {regulated common gate: carries all of M7's current (4 to 45 uA), so its gm times the loop's gain holds D7; 24/0.5, low Vt: its VGS stays under the fast pair's drain limit at 45 uA, and its gate capacitance is the loop's compensation; 8/0.5 (24/0.5 before): a third of the capacitance on D7 and on its gate, so the second conveyor's node pole, which moves with VC2, sits higher and the step delay spreads less over the settings} 290 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=Mta
 L=1
 W=20

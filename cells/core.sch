@@ -20,8 +20,8 @@ C {iopin.sym} -300 360 0 0 {name=p10 lab=CORE_G}
 C {iopin.sym} -300 400 0 0 {name=p11 lab=REP_D}
 C {iopin.sym} -300 440 0 0 {name=p12 lab=REP_G}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=M6
-L=2.6
-W=3
+L=2.2
+W=2.54
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -35,10 +35,10 @@ C {lab_pin.sym} 220 -30 0 1 {name=l1 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=CORE_G}
 C {lab_pin.sym} 220 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {input triode device: W/L 1.15 (3/2.6) leaves VGT 0.40 V in the dark at ss_cold (0.47 at tt), so M7 stays in triode at VC2 = 0.3 V (VDSAT 0.35 V); low Vt for gate headroom at 1.62 V} 290 -20 0 0 0.2 0.2 {}
+T {input triode device: W/L 1.15 (2.54/2.2) leaves VGT about 0.40 V in the dark at ss_cold, so M7 stays in triode at VC2 = 0.3 V; 72% of the 3/2.6 pair's gate area: M7's gate-drain capacitance, which against gm7 = beta*VC2 makes a right-half-plane zero at the range bottoms, falls with it (Cx below cancels the rest), while the pair's matching holds the mismatch rows; low Vt for gate headroom at 1.62 V} 290 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 0 0 0 {name=M7
-L=2.6
-W=3
+L=2.2
+W=2.54
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -149,8 +149,8 @@ C {lab_pin.sym} 920 750 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 720 0 1 {name=l31 sig_type=std_logic lab=VSS}
 T {3.4 pF MOS cap, tau ~3 us (the slow replica no longer cancels this level's noise)} 990 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 960 0 0 {name=M15
-L=2.6
-W=3
+L=2.2
+W=2.54
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -166,8 +166,8 @@ C {lab_pin.sym} 220 990 0 1 {name=l34 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 960 0 1 {name=l35 sig_type=std_logic lab=VSS}
 T {replica input device (as M6)} 290 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 960 0 0 {name=M16
-L=2.6
-W=3
+L=2.2
+W=2.54
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -260,3 +260,83 @@ C {lab_pin.sym} 180 1680 0 0 {name=l56 sig_type=std_logic lab=REP_G}
 C {lab_pin.sym} 220 1710 0 1 {name=l57 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 1680 0 1 {name=l58 sig_type=std_logic lab=VSS}
 T {0.85 pF: slows the replica loop (it carries only DC) and filters its noise} 290 1660 0 0 0.2 0.2 {}
+T {M7's gate-drain capacitance (27 fF at VC2 = 30 mV, where gm7 = beta*VC2 is 9 uS) feeds the gate step into D7 against gm7: a right-half-plane zero near 55 MHz at the range bottoms;} 0 1820 0 0 0.35 0.35 {}
+T {Cx takes a current of the opposite sign out of D7 through the diode Mpd and its copy Mpo (Mpt, its twin, feeds D16 so the replica cancels the copy's DC)} 0 1860 0 0 0.35 0.35 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1920 0 0 {name=Msk
+L=4
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 220 1890 0 1 {name=l59 sig_type=std_logic lab=NP}
+C {lab_pin.sym} 180 1920 0 0 {name=l60 sig_type=std_logic lab=VG8F}
+C {lab_pin.sym} 220 1950 0 1 {name=l61 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 1920 0 1 {name=l62 sig_type=std_logic lab=VSS}
+T {neutralizer bias: ~0.8 uA sink on VG8F, the filtered follower level (VC1 + VGS of M8r): its overdrive is VC1 plus M8r's, so the current holds within 3% over tt, ss_cold and ff_hot (G16 gave 0.5 to 1.1 uA); 0.8 uA keeps the twin's cut in CCI2r's X current small enough for its follower source MF at ff_hot} 290 1900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1920 0 0 {name=Mpd
+L=1
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 920 1950 0 1 {name=l63 sig_type=std_logic lab=NP}
+C {lab_pin.sym} 880 1920 0 0 {name=l64 sig_type=std_logic lab=NP}
+C {lab_pin.sym} 920 1890 0 1 {name=l65 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 920 1920 0 1 {name=l66 sig_type=std_logic lab=VDD}
+T {diode NP: Cx's current comes out of its 1.5 uA; 4/1 (18 uS, VSG 0.54 V at tt), the size of its two copies, so NP's pole with Cx and three gates sits near 30 MHz} 990 1900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 2160 0 0 {name=Mpo
+L=1
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 220 2190 0 1 {name=l67 sig_type=std_logic lab=D7}
+C {lab_pin.sym} 180 2160 0 0 {name=l68 sig_type=std_logic lab=NP}
+C {lab_pin.sym} 220 2130 0 1 {name=l69 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 2160 0 1 {name=l70 sig_type=std_logic lab=VDD}
+T {1:1 copy of Mpd into D7: Cx dVG/dt out of D7 (the sign of gm7) on ~1.8 uA of DC, which Mg then no longer carries; a source from VDD, so its drain at VC2 (30 mV) keeps 1.3 V} 290 2140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 2160 0 0 {name=Mpt
+L=1
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 920 2190 0 1 {name=l71 sig_type=std_logic lab=D16}
+C {lab_pin.sym} 880 2160 0 0 {name=l72 sig_type=std_logic lab=NP}
+C {lab_pin.sym} 920 2130 0 1 {name=l73 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 920 2160 0 1 {name=l74 sig_type=std_logic lab=VDD}
+T {twin of Mpo into D16, at the same VC2: CCI2r brings the same DC into node R, so R, C and the gain law keep their levels} 990 2140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 2400 0 0 {name=Cx
+model=cap_mim_m3_1
+W=3.6
+L=3.6
+MF=1
+spiceprefix=X
+}
+C {lab_pin.sym} 200 2370 0 1 {name=l75 sig_type=std_logic lab=NP}
+C {lab_pin.sym} 200 2430 0 1 {name=l76 sig_type=std_logic lab=CORE_G}
+T {56 fF MIM (5.3 x 5.3, top plate on NP): about twice Cgd7 at VC2 = 30 mV, so it also leaves a left-half-plane zero (Cx - Cgd7)/gm7 that scales as 1/VC2 like the second conveyor's node pole and offsets it; MIM: linear over the 0.33 V from G to NP, where a MOS cap would sit at threshold} 290 2380 0 0 0.2 0.2 {}

@@ -5,8 +5,8 @@
 # box by box: metal1 inside a device group, metal2 across (tracks), metal3 up and down.
 
 # ---- sizes (um), as in cells/core.sch: a change is a one-line edit here ----
-set pair_w  3.0   ;# M6 M7 M15 M16 (nfet_01v8_lvt): W of each device
-set pair_l  2.6   ;#   and L
+set pair_w  2.54  ;# M6 M7 M15 M16 (nfet_01v8_lvt): W of each device
+set pair_l  2.2   ;#   and L
 set fingers 2     ;#   unit fingers a device (W/fingers each), interleaved in one row
 set fol_w   8.0   ;# M8 M17 M8r (nfet_01v8_lvt)
 set fol_l   1.0
@@ -20,6 +20,11 @@ set res_w   0.35  ;# Rg8, Rg16 (res_high_po): width,
 set rg8_l   970   ;#   total lengths,
 set rg16_l  1080
 set res_seg 20    ;#   straight segments in series (an even count: both ends at the bottom)
+set nsk_w   0.42  ;# Msk (nfet_01v8_lvt): the neutralizer's bias sink, on VG8F
+set nsk_l   4.0
+set np_w    4.0   ;# Mpd Mpo Mpt (pfet_01v8_lvt): the neutralizer's diode and its two copies
+set np_l    1.0
+set cx_wl   3.6   ;# Cx (cap_mim_m3_1): W = L
 
 # ---- drawing helpers (um) ----
 proc rect {layer x1 y1 x2 y2} {
@@ -274,6 +279,82 @@ foreach n $top_tracks {set trk_end($n) $ring_x1}
 foreach n [concat $top_tracks $bot_tracks] {hwire m2 [expr {$ring_x0-1.0}] $trk_end($n) $ty($n)}
 # substrate tie under the caps and resistors, joined to the ties beside the caps
 tie psc psd [expr {$ring_x0-0.085}] [expr {$y_comb-0.085}] [expr {$x_r-2.0}] [expr {$y_comb+0.085}]
+
+# ---- the Cgd neutralizer: Msk, Mpd, Mpo, Mpt right of Mcr, Cx over Mcg ----
+# PMOS row Mpo Mpd Mpt (Mpd, the diode, between its two copies) at the followers' height in a well
+# of its own, VDD joined along the well ties; Msk under it on the substrate tie at y_fpt. NP runs
+# on a metal3 spine (metal2 there is VG8's); Mpo and Mpt reach D7 and D16 on metal3; VG8F comes up on
+# metal3 to Msk's gate.
+# Cx sits over Mcg (metal3/4 only there): its bottom plate rises on metal3 to the CORE_G track, its
+# top plate on metal4 to the NP spine.
+set nx0 [expr {$xm + $cr_l/2 + 0.79 + 3.7}]
+set npp [expr {2*($np_l/2 + 0.145) + 2.0}]
+set cpn [expr {$np_l/2 + 0.145}]
+set ygq [expr {$yp + $np_w/2 + 0.275}]
+foreach i {0 1 2} d {Mpo Mpd Mpt} {
+    set x [expr {$nx0 + $i*$npp}]
+    set xq($d) $x
+    dev X$d sky130_fd_pr__pfet_01v8_lvt $x $yp w $np_w l $np_l nf 1 guard 0
+    # source up to the well tie (VDD) on metal2
+    via1 [expr {$x-$cpn}] [expr {$yp+$np_w/4}]
+    vwire m2 [expr {$x-$cpn}] [expr {$yp+$np_w/4}] $y_nt
+    via1 [expr {$x-$cpn}] $y_nt
+}
+rect m1 $xq(Mpo) [expr {$ygq-0.115}] $xq(Mpt) [expr {$ygq+0.115}]
+rect m1 [expr {$xq(Mpd)+$cpn-0.115}] [expr {$yp+$np_w/2-0.1}] [expr {$xq(Mpd)+$cpn+0.115}] $ygq
+set nxl [expr {$xq(Mpo) - $npp/2 - 0.4}]
+set nxr [expr {$xq(Mpt) + $npp/2 + 0.4}]
+rect nwell $nxl [expr {$yp - $np_w/2 - 1.2}] $nxr [expr {$y_nt + 0.6}]
+tie nsc nsd [expr {$nxl+0.6}] [expr {$y_nt-0.085}] [expr {$nxr-0.6}] [expr {$y_nt+0.085}]
+hwire m2 [expr {$xf(M8r)-$cp}] [expr {$xq(Mpt)-$cpn}] $y_nt
+# Msk: source (left) to the substrate tie at y_fpt, drain (right) to the NP spine
+set ysk [expr {$y_fpt + 2.0}]
+set xsk [expr {$xq(Mpd)}]
+set csk [expr {$nsk_l/2.0 + 0.145}]
+dev XMsk sky130_fd_pr__nfet_01v8_lvt $xsk $ysk w $nsk_w l $nsk_l nf 1 guard 0 topc 1 botc 0
+tie psc psd [expr {$xm+$cr_l/2+0.875}] [expr {$y_fpt-0.085}] [expr {$xsk+$csk+0.6}] [expr {$y_fpt+0.085}]
+vwire m1 [expr {$xsk-$csk}] $y_fpt [expr {$ysk-0.2}] 0.23
+set x_np [expr {$xq(Mpd) + $cpn + 1.0}]
+set ydk [expr {$ysk - 0.75}]
+rect m1 [expr {$xsk+$csk-0.115}] $ydk [expr {$xsk+$csk+0.115}] $ysk
+via1 [expr {$xsk+$csk}] $ydk
+hwire m2 $x_np [expr {$xsk+$csk}] $ydk
+via2 $x_np $ydk
+vwire m3 $x_np $ydk $ygq
+via2 $x_np $ygq
+via1 $x_np $ygq
+# VG8F up to Msk's gate contact (above its channel)
+set x_vgf [expr {$xsk - $nsk_l/2.0 + 0.5}]
+set ygk [expr {$ysk + ($nsk_w + 0.57)/2 - 0.165}]
+via1 $x_vgf $ygk
+via2 $x_vgf $ygk
+vwire m3 $x_vgf $ty(VG8F) $ygk
+via2 $x_vgf $ty(VG8F)
+# Mpo's drain to D7, Mpt's drain to D16 (their tracks run on to them)
+foreach d {Mpo Mpt} net {D7 D16} {
+    set x [expr {$xq($d)+$cpn}]
+    via1 $x [expr {$yp-$np_w/4}]
+    via2 $x [expr {$yp-$np_w/4}]
+    vwire m3 $x [expr {$yp-$np_w/4}] $ty($net)
+    via2 $x $ty($net)
+}
+hwire m2 $ring_x1 [expr {$xq(Mpo)+$cpn}] $ty(D7)
+hwire m2 $ring_x1 [expr {$xq(Mpt)+$cpn}] $ty(D16)
+# Cx over Mcg: bottom plate (metal3) up to the CORE_G track, top plate (metal4) up to the spine
+set xcx [expr {$ring_x1 - 4.5}]
+set ycx [expr {$ty(VG8F) - 2.5 - 2.85}]
+dev XCx sky130_fd_pr__cap_mim_m3_1 $xcx $ycx w $cx_wl l $cx_wl
+set x_cg [expr {$xcx + $cx_wl/2 + 0.35}]
+vwire m3 $x_cg [expr {$ycx + $cx_wl/2 - 0.5}] $ty(CORE_G)
+via2 $x_cg $ty(CORE_G)
+set x_t [expr {$xcx + $cx_wl/2 - 1.45}]
+set y_t [expr {$ysk + 3.3}]
+rect m4 [expr {$x_t-0.3}] [expr {$ycx}] [expr {$x_t+0.3}] [expr {$y_t+0.3}]
+rect m3 [expr {$x_t-0.3}] [expr {$y_t-0.3}] [expr {$x_t+0.3}] [expr {$y_t+0.3}]
+rect via3 [expr {$x_t-0.16}] [expr {$y_t-0.16}] [expr {$x_t+0.16}] [expr {$y_t+0.16}]
+via2 $x_t $y_t
+hwire m2 $x_t $x_np $y_t
+via2 $x_np $y_t
 
 # ---- ports, labelled on metal in the top cell, in the schematic's order ----
 hwire m2 [expr {$xf(M8r)-$cf-1.0}] [expr {$xf(M8r)-$cf}] [expr {$yn-$fol_w/4}]

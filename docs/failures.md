@@ -151,6 +151,25 @@ core extracted, the other leaves as schematics).
    bottoms lies outside this core's input range (architecture section 5 names that second limit); no circuit
    attempt has been made, and the row stays open with -19.4 dB.
 
+## The step delay across gain
+
+Met in `signoff sim signoff/dahtia.toml delay --corner C` runs (twenty transients each, extracted core) and
+scratch runs of the core with its conveyors.
+
+34. **The transistors' 50% step delay spread 7.4 ns at tt, 6.8 at ss_cold, 9.7 at ff_hot** (row
+   delay_spread_tr, after items 16, 17 and 20). The model built from block runs (item 25) showed most of it
+   small-signal: the model alone spread 6.3 ns at tt. M7's gate-drain capacitance (27 fF at VC2 = 30 mV with
+   the 3/2.6 pair) feeds the gate's step into D7 against gm7 = beta*VC2 (9 uS there): a right-half-plane zero
+   near 55 MHz at the range bottoms, ten times higher at the top; and the second conveyor's node pole, set by
+   the capacitance on D7 and on Mg's gate, moves with VC2. Fix: the triode pair at 2.54/2.2 (the same W/L on
+   72% of the area; layout/core.tcl's size line with it); a neutralizer in the core, Cx (56 fF MIM from the
+   pair's gate to NP, about twice Cgd7 at 30 mV) whose current the diode Mpd and its 1:1 copy Mpo take out of
+   D7 with the sign opposite to Cgd7's, its twin Mpt feeding D16 so the replica cancels the copy's DC, on a
+   0.8 uA sink Msk from the filtered follower level; and Mg at 8/0.5 (24/0.5). 2.8, 2.6 and 3.6 ns at tt,
+   ss_cold and ff_hot before the output-path and supply changes of items 27 to 33, 2.7 ns at tt after them.
+   Costs: noise +0.1 pA/rtHz, the bottom-setting mismatch row's widest sample +1.45 dB of 1.5 (thin), the
+   core's layout grows by the neutralizer beside the followers.
+
 ## The output path at the 1.62 V crossings
 
 Met in `tools/crossings.py` runs (thd, headroom, step, ac, bwspread at the eight crossings, schematic core)
