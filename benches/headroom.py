@@ -47,6 +47,8 @@ cci1   MRss MRs             ZR reference sink and its cascode
 cci1   Ms Msc               X sink and its cascode
 cci1   Mt                   the Miller stage's tail
 core   M9 M18 M9r           follower sources (main, replica, VC1 reference)
+core   Mpo Mpt Msk          the neutralizer's copies into D7 and D16, and its bias sink
+cci2r  Mnl                  the PL line's sink
 cci2   Mg                   regulated common gate (all of M7's current)
 cci2   Mta Ma1 Ma2 Mm2      fast pair: tail, pair, mirror output
 cci2   Mpz                  Z copy
