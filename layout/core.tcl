@@ -20,7 +20,7 @@ set res_w   0.35  ;# Rg8, Rg16 (res_high_po): width,
 set rg8_l   970   ;#   total lengths,
 set rg16_l  1080
 set res_seg 20    ;#   straight segments in series (an even count: both ends at the bottom)
-set nsk_w   0.42  ;# Msk (nfet_01v8_lvt): the neutralizer's bias sink, on VG8F
+set nsk_w   0.84  ;# Msk (nfet_01v8_lvt): the neutralizer's bias sink, on VG8F
 set nsk_l   4.0
 set np_w    4.0   ;# Mpd Mpo Mpt (pfet_01v8_lvt): the neutralizer's diode and its two copies
 set np_l    1.0

@@ -162,13 +162,25 @@ scratch runs of the core with its conveyors.
    the 3/2.6 pair) feeds the gate's step into D7 against gm7 = beta*VC2 (9 uS there): a right-half-plane zero
    near 55 MHz at the range bottoms, ten times higher at the top; and the second conveyor's node pole, set by
    the capacitance on D7 and on Mg's gate, moves with VC2. Fix: the triode pair at 2.54/2.2 (the same W/L on
-   72% of the area; layout/core.tcl's size line with it); a neutralizer in the core, Cx (56 fF MIM from the
-   pair's gate to NP, about twice Cgd7 at 30 mV) whose current the diode Mpd and its 1:1 copy Mpo take out of
+   72% of the area; layout/core.tcl's size line with it); a neutralizer in the core, Cx (a 3.6 x 3.6 MIM, 28 fF, from the
+   pair's gate to NP, above Cgd7 at 30 mV) whose current the diode Mpd and its 1:1 copy Mpo take out of
    D7 with the sign opposite to Cgd7's, its twin Mpt feeding D16 so the replica cancels the copy's DC, on a
-   0.8 uA sink Msk from the filtered follower level; and Mg at 8/0.5 (24/0.5). 2.8, 2.6 and 3.6 ns at tt,
+   0.8 uA sink Msk from the filtered follower level (1.9 uA after item 35); and Mg at 8/0.5 (24/0.5). 2.8, 2.6 and 3.6 ns at tt,
    ss_cold and ff_hot before the output-path and supply changes of items 27 to 33, 2.7 ns at tt after them.
    Costs: noise +0.1 pA/rtHz, the bottom-setting mismatch row's widest sample +1.45 dB of 1.5 (thin), the
    core's layout grows by the neutralizer beside the followers.
+
+35. **The range-bottom step overshot 13.2 % at ss_cold** (row overshoot, limit 10; the whole run after
+   item 34: 10.2 to 13.2 % at hs=0 and hs=1, vctrl = 0.1, rising and falling; 5.5 % before it). The
+   output rose in one fast peak ~25 ns after the edge with no ringing after it: the neutralizer's
+   current came late, after M7's own gate-drain feedthrough, through NP's pole (the diode Mpd at 0.8 uA
+   against Cx and three 4/1 gates). Step runs of the whole receiver on the extracted core, Cx alone
+   varied: none 7.7 %, 2.6 x 2.6 8.5 %, 3.0 x 3.0 10.2 %, 3.6 x 3.6 13.4 % at ss_cold, while the
+   transistors' delay spread at ff_hot went 5.8, 4.1, 3.8 and 3.3 ns: Cx alone cannot meet both rows.
+   A series resistor of 100 or 200 kOhm with Cx: 14.3 % (no gain). Fix: Msk at 0.84/4 (1.9 uA in the
+   diode, 2.2 uA in each copy): 7.4 % at ss_cold, 4.6 % worst at tt, the step bench's delay spread 3.6
+   ns at ff_hot and 3.0 at tt; 1.5x (0.63/4) gave 10.1 %; twice the current with Cx at 4.0 x 4.0 gave
+   9.6 % and 3.3 ns.
 
 ## The output path at the 1.62 V crossings
 
