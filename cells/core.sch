@@ -278,7 +278,7 @@ C {lab_pin.sym} 220 1890 0 1 {name=l59 sig_type=std_logic lab=NP}
 C {lab_pin.sym} 180 1920 0 0 {name=l60 sig_type=std_logic lab=VG8F}
 C {lab_pin.sym} 220 1950 0 1 {name=l61 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 1920 0 1 {name=l62 sig_type=std_logic lab=VSS}
-T {neutralizer bias: ~1.9 uA sink (0.84/4) on VG8F, the filtered follower level (VC1 + VGS of M8r): its overdrive is VC1 plus M8r's, so the current holds over tt, ss_cold and ff_hot (G16 gave 0.5 to 1.1 uA); at 0.8 uA (0.42/4) NP's pole came late and the range-bottom step overshot 13.4 % at ss_cold, 1.9 uA gives 7.4 %; the twin's cut in CCI2r's X current stays small enough for its follower source MF (headroom bench)} 290 1900 0 0 0.2 0.2 {}
+T {neutralizer bias: ~1.9 uA sink (0.84/4) on VG8F, the filtered follower level (VC1 + VGS of M8r): its overdrive is VC1 plus M8r's, so the current holds over tt, ss_cold and ff_hot (G16 gave 0.5 to 1.1 uA); at 0.8 uA (0.42/4) NP's pole came late and the range-bottom step overshot 13.4 % at ss_cold, 1.9 uA gives 7.4 %; the copies are half-size, so the twin's cut in CCI2r's X current (~1.1 uA) stays small enough for its follower source MF at fs, 1.62 V, 85 C (with 1:1 copies, 2.2 uA, MF came within 13 mV of triode there)} 290 1900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1920 0 0 {name=Mpd
 L=1
 W=4
@@ -295,10 +295,10 @@ C {lab_pin.sym} 920 1950 0 1 {name=l63 sig_type=std_logic lab=NP}
 C {lab_pin.sym} 880 1920 0 0 {name=l64 sig_type=std_logic lab=NP}
 C {lab_pin.sym} 920 1890 0 1 {name=l65 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 1920 0 1 {name=l66 sig_type=std_logic lab=VDD}
-T {diode NP: Cx's current comes out of Msk's ~1.9 uA; 4/1, the size of its two copies, whose gates with Cx load NP: its gm sets NP's pole, which must come well before the step's edge is over} 990 1900 0 0 0.2 0.2 {}
+T {diode NP: Cx's current comes out of Msk's ~1.9 uA; 4/1, twice its two copies, whose gates with Cx load NP: its gm sets NP's pole, which must come well before the step's edge is over} 990 1900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 2160 0 0 {name=Mpo
 L=1
-W=4
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -312,10 +312,10 @@ C {lab_pin.sym} 220 2190 0 1 {name=l67 sig_type=std_logic lab=D7}
 C {lab_pin.sym} 180 2160 0 0 {name=l68 sig_type=std_logic lab=NP}
 C {lab_pin.sym} 220 2130 0 1 {name=l69 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 2160 0 1 {name=l70 sig_type=std_logic lab=VDD}
-T {1:1 copy of Mpd into D7: Cx dVG/dt out of D7 (the sign of gm7) on ~2.2 uA of DC, which Mg then no longer carries; a source from VDD, so its drain at VC2 (30 mV) keeps 1.3 V} 290 2140 0 0 0.2 0.2 {}
+T {1:2 copy of Mpd into D7 (2/1, top edge in line with Mpd in the layout): half of Cx dVG/dt out of D7 (the sign of gm7) on ~1.1 uA of DC, which Mg then no longer carries; a source from VDD, so its drain at VC2 (30 mV) keeps 1.3 V} 290 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 2160 0 0 {name=Mpt
 L=1
-W=4
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -332,11 +332,11 @@ C {lab_pin.sym} 920 2160 0 1 {name=l74 sig_type=std_logic lab=VDD}
 T {twin of Mpo into D16, at the same VC2: CCI2r brings the same DC into node R, so R, C and the gain law keep their levels} 990 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 2400 0 0 {name=Cx
 model=cap_mim_m3_1
-W=3.6
-L=3.6
+W=5.1
+L=5.1
 MF=1
 spiceprefix=X
 }
 C {lab_pin.sym} 200 2370 0 1 {name=l75 sig_type=std_logic lab=NP}
 C {lab_pin.sym} 200 2430 0 1 {name=l76 sig_type=std_logic lab=CORE_G}
-T {28 fF MIM (3.6 x 3.6 at 2 fF/um2, top plate on NP): above Cgd7 at VC2 = 30 mV, so it also leaves a left-half-plane zero (Cx - Cgd7)/gm7 that scales as 1/VC2 like the second conveyor's node pole and offsets it (2.6 x 2.6 gave 4.1 ns of delay spread at ff_hot, 3.6 x 3.6 3.3 ns); MIM: linear over the 0.33 V from G to NP, where a MOS cap would sit at threshold} 290 2380 0 0 0.2 0.2 {}
+T {55 fF MIM (5.1 x 5.1 at 2 fF/um2, top plate on NP): through the 1:2 copy it takes out of D7 the current of 28 fF, above Cgd7 at VC2 = 30 mV, so it also leaves a left-half-plane zero that scales as 1/VC2 like the second conveyor's node pole and offsets it (with 1:1 copies, 2.6 x 2.6 gave 4.1 ns of delay spread at ff_hot, 3.6 x 3.6 3.3 ns); MIM: linear over the 0.33 V from G to NP, where a MOS cap would sit at threshold} 290 2380 0 0 0.2 0.2 {}

@@ -22,9 +22,10 @@ set rg16_l  1080
 set res_seg 20    ;#   straight segments in series (an even count: both ends at the bottom)
 set nsk_w   0.84  ;# Msk (nfet_01v8_lvt): the neutralizer's bias sink, on VG8F
 set nsk_l   4.0
-set np_w    4.0   ;# Mpd Mpo Mpt (pfet_01v8_lvt): the neutralizer's diode and its two copies
+set np_w    4.0   ;# Mpd (pfet_01v8_lvt): the neutralizer's diode
+set npc_w   2.0   ;# Mpo Mpt (pfet_01v8_lvt): its two half-size copies, top edges in line with Mpd's
 set np_l    1.0
-set cx_wl   3.6   ;# Cx (cap_mim_m3_1): W = L
+set cx_wl   5.1   ;# Cx (cap_mim_m3_1): W = L
 
 # ---- drawing helpers (um) ----
 proc rect {layer x1 y1 x2 y2} {
@@ -291,13 +292,16 @@ set nx0 [expr {$xm + $cr_l/2 + 0.79 + 3.7}]
 set npp [expr {2*($np_l/2 + 0.145) + 2.0}]
 set cpn [expr {$np_l/2 + 0.145}]
 set ygq [expr {$yp + $np_w/2 + 0.275}]
-foreach i {0 1 2} d {Mpo Mpd Mpt} {
+# the copies (npc_w) sit with their top edges, and so their gate contacts, in line with Mpd's
+foreach i {0 1 2} d {Mpo Mpd Mpt} w [list $npc_w $np_w $npc_w] {
     set x [expr {$nx0 + $i*$npp}]
     set xq($d) $x
-    dev X$d sky130_fd_pr__pfet_01v8_lvt $x $yp w $np_w l $np_l nf 1 guard 0
+    set ynq($d) [expr {$yp + ($np_w - $w)/2.0}]
+    set wq($d) $w
+    dev X$d sky130_fd_pr__pfet_01v8_lvt $x $ynq($d) w $w l $np_l nf 1 guard 0
     # source up to the well tie (VDD) on metal2
-    via1 [expr {$x-$cpn}] [expr {$yp+$np_w/4}]
-    vwire m2 [expr {$x-$cpn}] [expr {$yp+$np_w/4}] $y_nt
+    via1 [expr {$x-$cpn}] [expr {$ynq($d)+$w/4}]
+    vwire m2 [expr {$x-$cpn}] [expr {$ynq($d)+$w/4}] $y_nt
     via1 [expr {$x-$cpn}] $y_nt
 }
 rect m1 $xq(Mpo) [expr {$ygq-0.115}] $xq(Mpt) [expr {$ygq+0.115}]
@@ -333,9 +337,10 @@ via2 $x_vgf $ty(VG8F)
 # Mpo's drain to D7, Mpt's drain to D16 (their tracks run on to them)
 foreach d {Mpo Mpt} net {D7 D16} {
     set x [expr {$xq($d)+$cpn}]
-    via1 $x [expr {$yp-$np_w/4}]
-    via2 $x [expr {$yp-$np_w/4}]
-    vwire m3 $x [expr {$yp-$np_w/4}] $ty($net)
+    set yd [expr {$ynq($d)-$wq($d)/4}]
+    via1 $x $yd
+    via2 $x $yd
+    vwire m3 $x $yd $ty($net)
     via2 $x $ty($net)
 }
 hwire m2 $ring_x1 [expr {$xq(Mpo)+$cpn}] $ty(D7)

@@ -148,8 +148,28 @@ core extracted, the other leaves as schematics).
    bench: 16.2 uA at tt). Widening M6/M7 threefold puts the dark VGT near 0.16 V, under VC2 = 0.3 V, so M7
    leaves triode at the top setting; a threefold VC1 cuts the gain threefold, which a threefold R would have
    to win back at node C (its swing, its pole and the converter's noise). The full-scale state of the range
-   bottoms lies outside this core's input range (architecture section 5 names that second limit); no circuit
-   attempt has been made, and the row stays open with -19.4 dB.
+   bottoms lies outside this core's input range (architecture section 5 names that second limit).
+   Correction from operating points of the schematic core at tt: M6 carries 18.3 uA in the dark (10 uA
+   from the conveyor's Z and the follower M8's 8.5 uA), G sits at 0.94 V, gm6 is about 44 uS, and the
+   core stays linear up to about 24 uA of photocurrent. The loop's DC return ratio is about
+   (gm6/gds6) * gm8/(gds8 + gds9), with gm6/gds6 ~ VC1/(VGT - VC1): at full scale both factors fall, as
+   VGT rises and as M9 (VDSAT 0.31 V on PB at ff_hot) reaches its knee (gds9 0.3 -> 11 uS). With dark
+   current I6d the core adds at most dI6/I6d ~ (VGT_max - VGT_d)/(VGT_d - VC1/2), ~1.85 at tt against
+   the 2.0 that full scale needs; hot mobility makes ff_hot worse. Three attempts, each on the schematic
+   core (signoff sim stab and the side rows at tt and ff_hot), none taken:
+   - attempt 1: M6/M7/M15/M16 at 2x width (5.08/2.2): loop_alive 27.7 dB at tt, 22.3 at ff_hot, but
+     m7_triode -60.5 mV (M7 saturates at the top setting); 1.5x: 21.0 and 3.8 dB, m7_triode -7.9 mV.
+     ff_hot needs about 2x, the top setting allows at most about 1.45x;
+   - attempt 2: VC1 at 0.30 V (R1 doubled) and the converter's R doubled to keep TZ (I0's resistors
+     with it), the pair at 2.03/2.2 to keep the dark VGT near 0.42 V: loop_alive 20.3 dB at tt, 1.7 dB
+     at ff_hot (G needs ~1.72 V, where M9 sits at VSD 0.26 V against VDSAT 0.31 V); noise 6.08
+     pA/rtHz (the core's gain halved, so the later stages count double) and overshoot 19.9 % at the
+     hs=0 bottom: both rows missed; power 334 uW;
+   - attempt 3: attempt 2 with M9, M9r and M18 at 32.8/2 on a local low-VDSAT line (VDSAT 0.18 V at
+     ff_hot): 24.5 dB at tt, 6.8 dB at ff_hot (full scale 40.5 uA puts G at 1.75 V); noise 6.50 pA/rtHz,
+     overshoot 19.0 %: missed.
+   The row stays open with -16.8 dB (ff_hot), best figure in the circuit; a further attempt would spend
+   attempt 2's freed power on the core's dark current with a 2x pair, and then retune the neutralizer.
 
 ## The step delay across gain
 
@@ -177,10 +197,15 @@ scratch runs of the core with its conveyors.
    against Cx and three 4/1 gates). Step runs of the whole receiver on the extracted core, Cx alone
    varied: none 7.7 %, 2.6 x 2.6 8.5 %, 3.0 x 3.0 10.2 %, 3.6 x 3.6 13.4 % at ss_cold, while the
    transistors' delay spread at ff_hot went 5.8, 4.1, 3.8 and 3.3 ns: Cx alone cannot meet both rows.
-   A series resistor of 100 or 200 kOhm with Cx: 14.3 % (no gain). Fix: Msk at 0.84/4 (1.9 uA in the
-   diode, 2.2 uA in each copy): 7.4 % at ss_cold, 4.6 % worst at tt, the step bench's delay spread 3.6
-   ns at ff_hot and 3.0 at tt; 1.5x (0.63/4) gave 10.1 %; twice the current with Cx at 4.0 x 4.0 gave
-   9.6 % and 3.3 ns.
+   A series resistor of 100 or 200 kOhm with Cx: 14.3 % (no gain). Msk at 0.84/4 (1.9 uA in the diode,
+   2.2 uA in each copy): 7.4 % at ss_cold and 3.6 ns at ff_hot (1.5x, 0.63/4: 10.1 %; 2x with Cx at
+   4.0 x 4.0: 9.6 % and 3.3 ns); the whole run then met every row but loop_alive (7.1 %), but at the
+   fs/high R/85 C/1.62 V crossing the twin's 2.2 uA into D16 left the replica conveyor's follower
+   source MF 13 mV from triode (limit 50; 64 mV before). Fix: Msk at 0.84/4 with the copies Mpo and Mpt
+   at half size (2/1, ~1.1 uA each) and Cx doubled to 5.1 x 5.1 (55 fF), so the same neutralizing
+   current reaches D7 with NP about as fast: step runs 5.8 % at ss_cold, 4.5 % at tt, delay spread 3.3
+   ns at ff_hot and 2.6 at tt; MF back above 64 mV at that crossing (`tools/crossings.py --only
+   fs_highR_hot_lowV headroom`).
 
 ## The output path at the 1.62 V crossings
 
@@ -258,3 +283,34 @@ terminals rippled.
    ss_cold, leaving their gate at 0.57 V against IN at 0.89 V; low-Vt units leave ~0.1 V in the dark and
    nothing at full scale. That is an architecture decision (the input conveyor's topology, or VREF and the
    supply window), left open: no row holds supply rejection, and the datasheet states it.
+
+## The noise stretch (4 pA/rtHz at 1 MHz, tt)
+
+Scratch runs of the noise bench's deck printing each device's contribution, and `signoff sim
+signoff/dahtia.toml noise --corner tt` runs (extracted core) on a copy of the tree before item 35. None is in
+the circuit; the stretch row stays missed at 5.52 pA/rtHz (the limit of 6 is met).
+
+Shares of the input noise power at 1 MHz (tt, hs=1, vctrl = 1.0): cci1 30.5 % (its X sink Ms, 8/4 at
+9.8 uA, 13.4 %, thermal; the X and Z units 6.9 and 6.1 %), core 29.3 % (M6 9.3 %, the triode channel itself;
+M9 7.2 %; M8 3.8 %; M7 and M16 3.6 and 3.7 %), cci2 23.8 % (2.69 pA/rtHz in quadrature, 62 % of it the fast
+pair's 1/1 NMOS mirror Mm1/Mm2 in 1/f; node R's diode, its copy and the sinks together about 1.2 pA/rtHz, so
+the 2.7 pA/rtHz that items 10 and 30 laid on them belongs mostly to the mirror), cci2r 10.6 %, cvc 3.8 %.
+
+36. **Attempt 1: the second conveyor's mirror longer.** Mm1/Mm2 from 1/1 to 0.5/2 (its 1/f falls about as
+   1/L^2 at a fixed current): 5.52 -> 5.27 pA/rtHz; the cci2 loop 67.9 -> 63.9 deg at tt, 62.8 at ss_cold;
+   overshoot 8.3 -> 8.8 % at tt. L = 4 (W = 1) gave 5.19 with its pole further down than the 2/2 size that
+   item 17 had already rejected for margin.
+37. **Attempt 2 (on 1): the first conveyor's X sink degenerated.** Ms as ten 0.8/4 units over 10 kOhm of
+   res_high_po (0.1 V), copying a local degenerated diode fed from a five-high stack of PB units (NBH),
+   the replica sink MRss likewise, the cascodes at 8/2 and NC lifted by 3.7 kOhm under its diode: 5.27 ->
+   4.94 pA/rtHz; TZ, bandwidth and stability unchanged, power +1.0 uW; the smallest headroom at ss_cold
+   76 -> 72 mV, at ff_hot 111 -> 94 mV; 15 kOhm (4.92) put the replica's cascode 50 mV into triode at
+   ss_cold. With attempt 1, the range-bottom overshoot at ss_cold rose by 0.8 %, before item 35's fix.
+38. **Attempt 3 (on 1 and 2): the mirror at 0.5/3.** 4.86 pA/rtHz, but overshoot 9.7 % at tt and 15.3 % at
+   ss_cold (limit 10), margins 61.2 deg at ss_cold: reverted.
+
+Not taken: 1 and 2 together still leave the stretch 0.94 pA/rtHz short, for a thinner margin in the
+cci2 loop (63.9 deg against 60) and in the overshoot at ss_cold, and 4 mV less headroom at ss_cold;
+neither was run through the mismatch, THD, delay or crossing benches. What remains is the core (36 % after
+both attempts: M6 11.6 %, M9 9 %), whose M6/M7 channel noise falls only with less dark current or a higher
+VC1, and 4 pA/rtHz needs about a third of the input noise power removed, most of it there.
