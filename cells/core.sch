@@ -332,11 +332,11 @@ C {lab_pin.sym} 920 2160 0 1 {name=l74 sig_type=std_logic lab=VDD}
 T {twin of Mpo into D16, at the same VC2: CCI2r brings the same DC into node R, so R, C and the gain law keep their levels} 990 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 2400 0 0 {name=Cx
 model=cap_mim_m3_1
-W=5.1
-L=5.1
+W=4.8
+L=4.8
 MF=1
 spiceprefix=X
 }
 C {lab_pin.sym} 200 2370 0 1 {name=l75 sig_type=std_logic lab=NP}
 C {lab_pin.sym} 200 2430 0 1 {name=l76 sig_type=std_logic lab=CORE_G}
-T {55 fF MIM (5.1 x 5.1 at 2 fF/um2, top plate on NP): through the 1:2 copy it takes out of D7 the current of 28 fF, above Cgd7 at VC2 = 30 mV, so it also leaves a left-half-plane zero that scales as 1/VC2 like the second conveyor's node pole and offsets it (with 1:1 copies, 2.6 x 2.6 gave 4.1 ns of delay spread at ff_hot, 3.6 x 3.6 3.3 ns); MIM: linear over the 0.33 V from G to NP, where a MOS cap would sit at threshold} 290 2380 0 0 0.2 0.2 {}
+T {49 fF MIM (4.8 x 4.8 at 2 fF/um2, top plate on NP): through the 1:2 copy it takes out of D7 the current of 25 fF, above Cgd7 at VC2 = 30 mV, so it also leaves a left-half-plane zero that scales as 1/VC2 like the second conveyor's node pole and offsets it (with the 1:2 copies, 4.6 x 4.6 gave 3.6 ns of delay spread at ff_hot and 7.5 % overshoot at the fs, 1.62 V, 85 C crossings, 4.8 x 4.8 3.5 ns and 8.4 %, 5.1 x 5.1 3.3 ns and 10.1 %); MIM: linear over the 0.33 V from G to NP, where a MOS cap would sit at threshold} 290 2380 0 0 0.2 0.2 {}

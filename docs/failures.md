@@ -205,7 +205,10 @@ scratch runs of the core with its conveyors.
    at half size (2/1, ~1.1 uA each) and Cx doubled to 5.1 x 5.1 (55 fF), so the same neutralizing
    current reaches D7 with NP about as fast: step runs 5.8 % at ss_cold, 4.5 % at tt, delay spread 3.3
    ns at ff_hot and 2.6 at tt; MF back above 64 mV at that crossing (`tools/crossings.py --only
-   fs_highR_hot_lowV headroom`).
+   fs_highR_hot_lowV headroom`). The whole run then met every row but loop_alive (overshoot 5.6 % at
+   ss_cold), but `make crossings` on the schematic core read 10.0 and 10.1 % at the fs/85 C/1.62 V
+   crossings (hs=0 bottom). Cx at 4.6 x 4.6: 7.4 and 7.5 % there, delay spread 3.62 ns at ff_hot;
+   taken: 4.8 x 4.8 (49 fF): 8.4 % there, 3.46 ns at ff_hot (`signoff sim ... delay --corner ff_hot`).
 
 ## The output path at the 1.62 V crossings
 
@@ -314,3 +317,24 @@ cci2 loop (63.9 deg against 60) and in the overshoot at ss_cold, and 4 mV less h
 neither was run through the mismatch, THD, delay or crossing benches. What remains is the core (36 % after
 both attempts: M6 11.6 %, M9 9 %), whose M6/M7 channel noise falls only with less dark current or a higher
 VC1, and 4 pA/rtHz needs about a third of the input noise power removed, most of it there.
+
+## The 300-sample record at ff_hot
+
+39. **Three of 300 samples outside +-1.5 dB at ff_hot, the top setting** (`make mismatch300` on commit
+   dc58543, docs/mismatch300.md: -1.64, -1.75 and -1.70 dB; sigma 0.45 dB; none dead; ss_cold none
+   outside). The record on 6e17468 had none outside (worst -1.46 dB), the one on ca71507 four; these are
+   different draws, not a better and a worse circuit: signoff fixes a seed a sample, but the drawn core's
+   extraction numbers its devices anew when the layout changes, and the same seeds then fall on other
+   devices. Checked by rerunning samples 31, 103 and 300 of this record's decks with the neutralizer's
+   copies put back to 1:1 (the 6e17468 circuit) in the extracted netlist: -1.62, -1.71 and -1.69 dB,
+   so the neutralizer does not set them. In sample 103 (ngspice on the record's deck, with signoff's
+   compatibility mode hsa): VC1 and VC2 within 1 % of the mismatch-free run, but node C idles 124 mV
+   low (0.545 V against 0.669 V), the main path brings 29.8 uA through Mg against 32.4 uA, the replica
+   conveyor's Z brings 31.2 uA against 30.7 uA, and node R's diode Mp is left with 4.6 of its 7.6 uA;
+   TZ at node C is 1.75 dB low with the output stage's gain unchanged. The dark current that node R
+   cancels at the top (30 to 45 uA at ff_hot) against a standing current of ~7.6 uA in Mp leaves that
+   node's current, and the gain taken from it, open to a few percent of mismatch between the main
+   and replica chains. Not fixed: a larger standing current in Mp costs supply current (power is 390.6
+   of 400 uW) and the copy into C with it; a better-matched replica chain (the core's replica pair and
+   the replica conveyor's X/Z devices) costs area and node R's capacitance. The target stays in
+   signoff/pending (mismatch300).
