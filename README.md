@@ -32,41 +32,50 @@ g_f the output stage's gain; every factor is a ratio of like devices or a bench 
 
 ## Results
 
-From `signoff run signoff/dahtia.toml` (the project's sign-off, every row; corners tt, ss_cold = ss/1.62 V/0 C/
+From `signoff run signoff/dahtia.toml` on commit b7e34cc (the project's sign-off, every row; corners tt, ss_cold = ss/1.62 V/0 C/
 high R and C, ff_hot = ff/1.98 V/85 C/low R and C). The **core is extracted** from its layout (layout/core.tcl,
 Magic, capacitance only); the other eight leaves are **schematics** with estimated wire loads (signoff's table
 words every row "on the schematic" while any leaf is). Worst over the corners and settings of each row.
 
 | row | limit | figure | where | state |
 |---|---|---|---|---|
-| function_tt / function (overlap of 80 dBOhm inside both ranges) | >= 0 dB | 2.99 / 2.30 dB | tt / ff_hot | met |
-| tz_hs_top | >= 94 dBOhm | 96.1 dBOhm (96.9 at tt) | ff_hot | met |
-| tz_hc_bottom | <= 66 dBOhm | 63.1 dBOhm | ss_cold | met |
-| bandwidth | >= 5 MHz | 12.9 MHz (up to 20.0) | ff_hot, hs=0, vctrl=0.1 | met |
-| bandwidth_goal / bandwidth_tt (own rows) | >= 10 / >= 15 MHz | 12.9 / 15.6 MHz | ff_hot / tt | met |
-| bw_ratio (own row: max/min over VCTRL in a range) | <= 1.3 | 1.17 (first cut 2.4) | ss_cold, hs=1 | met |
-| overshoot, rising and falling steps | <= 10 % | 5.5 % | ff_hot, hs=1, vctrl=1.0 | met |
+| function_tt / function (overlap of 80 dBOhm inside both ranges) | >= 0 dB | 2.58 / 2.39 dB | tt / ss_cold | met |
+| tz_hs_top | >= 94 dBOhm | 97.3 dBOhm (98.1 at tt) | ff_hot | met |
+| tz_hc_bottom | <= 66 dBOhm | 64.3 dBOhm | ss_cold | met |
+| bandwidth | >= 5 MHz | 14.4 MHz (up to 22.8) | ff_hot, hs=1, vctrl=0.7 | met |
+| bandwidth_goal / bandwidth_tt (own rows) | >= 10 / >= 15 MHz | 14.4 / 18.2 MHz | ff_hot / tt | met |
+| bw_ratio (own row: max/min over VCTRL in a range) | <= 1.3 | 1.10 (first cut 2.4) | ss_cold, hs=0 | met |
+| overshoot, rising and falling steps | <= 10 % | 5.3 % | ff_hot, hs=1, vctrl=1.0 | met |
 | noise at 1 MHz | <= 6 pA/rtHz | 5.52 pA/rtHz | tt | met (stretch 4: not met) |
-| mismatch_pd_bias (40 samples) | <= 50 mV | 29.7 mV | ss_cold | met |
-| mismatch_tz (40 samples, top) | +-1.5 dB | -1.24 to +1.31 dB | ss_cold | met |
-| mismatch_tz_bottom (own row, 40 samples, vctrl = 0.1, both ranges) | +-1.5 dB | -1.28 to +1.84 dB | ss_cold | **not met** (1 of 40 in each range) |
+| mismatch_pd_bias (40 samples) | <= 50 mV | 24.3 mV | ss_cold | met |
+| mismatch_tz (40 samples, top) | +-1.5 dB | -0.81 to +1.22 dB | ss_cold | met |
+| mismatch_tz_bottom (own row, 40 samples, vctrl = 0.1, both ranges) | +-1.5 dB | -1.18 to +1.31 dB | ss_cold | met |
 | d7_offset (own row: sigma of D7 - VC2) | <= 1 mV | 0.76 mV (first cut 4.1) | ss_cold | met |
-| thd, 300 mVpp at 1 MHz | <= -34 dB | -34.2 dB (-40.3 at tt) | ss_cold | met (thin) |
-| power | <= 400 uW | 391 uW | tt, hs=1, vctrl=1.0 | met |
-| stability (phase margin, dark, step and full-scale current) | >= 60 deg | 62.5 deg | ff_hot, hs=0, vctrl=0.1 | met |
-| loop_alive (own row: DC loop gain of every loop) | >= 20 dB | -19.4 dB | core's follower at full scale, range bottoms | **not met** |
-| delay_spread_tr (own row: transistors' 50% delay over all settings) | <= 4 ns | 5.7 to 9.7 ns (first cut 15.8) | every corner | **not met** |
-| headroom (own row: VDS - VDSAT of every named source and cascode) / m7_triode | >= 50 / >= 0 mV | 56 / 51 mV | ss_cold | met |
-| model (Verilog-A against transistors) | <= 1 dB | not measured | | **open**: rebuilt from block runs next |
+| thd, 300 mVpp at 1 MHz | <= -34 dB | -41.3 dB | ss_cold | met |
+| power | <= 400 uW | 390.6 uW | tt, hs=1, vctrl=1.0 | met |
+| stability (phase margin, dark, step and full-scale current; the two slow loops too) | >= 60 deg | 62.8 deg | tt, hs=0, vctrl=1.0 | met |
+| loop_alive (own row: DC loop gain of every loop) | >= 20 dB | -16.8 dB | core's follower at full scale, range bottoms, ff_hot | **not met** |
+| delay_spread_tr (own row: transistors' 50% delay over all settings, each direction) | <= 4 ns | 3.46 ns (tt 2.64, ss_cold 2.40; first cut 15.8) | ff_hot | met |
+| headroom (own row: VDS - VDSAT of every named source and cascode) / m7_triode | >= 50 / >= 0 mV | 76 / 41 mV | ss_cold | met |
+| model (Verilog-A, parameters from block runs, against the transistors' TZ) | <= 1 dB | 0.039 dB | ss_cold | met |
+| delay_spread (the model's 50% delay spread; stretch) | <= 4 ns | 3.08 ns (tt 2.49, ss_cold 2.30) | ff_hot | met |
+
+The model (model/dahtia.va) takes its parameters from block runs at each corner (benches/model.py) and is
+held against the whole receiver on transistors at settings that no block run used; its 50% delay is printed
+beside the transistors' at each setting in the model bench's log. Supply rejection, the linear input range,
+TZ against IBIAS and the noise spectrum are in docs/datasheet.md; no row holds supply rejection, and ripple
+at 10 MHz reaches OUT above 0 dB at the top setting (docs/failures.md, item 33).
 
 The drawn core on its own (`signoff run signoff/core.toml`, kind analog): zero DRC errors (KLayout deck and
-Magic), an LVS match, core_match -0.77 to +0.88 dB over 40 samples at ss_cold (limit +-1.5 dB) on the
+Magic), an LVS match, core_match -1.09 to +0.72 dB over 40 samples at ss_cold (limit +-1.5 dB) on the
 extracted core, and the planted layout fault (an M7 finger left open) caught by LVS. Layout:
 `docs/img/core_layout.png`, 82 x 60 um.
 
 Records outside CI, each on the same circuit: `make mismatch300` (docs/mismatch300.md: 300 samples at the top
-setting, no dead sample at ss_cold or ff_hot, 0 and 4 outside +-1.5 dB) and `make crossings`
-(docs/crossings.md: the eight crossings of process, 1.62 V, temperature and R). What is not met stands in
+setting, no dead sample at ss_cold or ff_hot, none outside +-1.5 dB at ss_cold and 2 at ff_hot, worst -1.74 dB:
+not met, signoff/pending) and `make crossings`
+(docs/crossings.md: the eight crossings of process, 1.62 V, temperature and R, on the schematic core: THD
+misses at two, -31.4 and -30.8 dB with low R at 85 C, signoff/pending; every other figure there within its row). What is not met stands in
 `signoff/pending`, each with its figure and reason; CI prints it. Only **SIGNOFF PASS** is signed off;
 SIGNOFF OPEN means that every failing item is on that list.
 
@@ -84,7 +93,7 @@ pip install of its own; run as root it first installs the Debian packages python
 are missing. The post scripts and command benches of `signoff/dahtia.toml`, the tests and the tools all run
 on `.venv/bin/python`. `bash .ci/run` installs the Debian packages (make, patch, mawk, python3-venv), does
 both commands' work, then runs the whole sign-off, `signoff run signoff/dahtia.toml` (every bench at every corner,
-the 40-sample mismatch runs and the planted faults, about 10 minutes on 8 cores) and `signoff run
+the 40-sample mismatch runs and the planted faults, about 15 minutes on 8 cores) and `signoff run
 signoff/core.toml` (the drawn core: DRC, LVS, its match row and its layout fault), and prints `signoff/pending`.
 `signoff` is a tool this project needs (it is not part of the project; `signoff help`). Its last line is
 the verdict: **only SIGNOFF PASS is signed off**; SIGNOFF OPEN means that all that failed is on the pending
@@ -104,9 +113,14 @@ whole run.
 - `netlist/dahtia.spice`: the level above; `dahtia_open` leaves each loop's break ports apart for `stab`.
 - `benches/*.sp`: one plain ngspice deck for each row (func, ac, step, noise, mismatch, thd, power, stab,
   bwspread, delay; match for the drawn core), `range.sp` (the linear input range and the full-scale swing),
-  `psrr.sp` (supply rejection) and `tzbias.sp` (TZ against IBIAS), for the datasheet, and
+  `psrr.sp` (supply rejection) and `tzbias.sp` (TZ against IBIAS), for the datasheet, `vrefz.sp` (VREF's source
+  resistance: noise, DC error and TZ from 10 kOhm to 1 MOhm), and
   `headroom.py` (a command bench: VDS - VDSAT of every named source and cascode, on the schematic core).
-- `tests/faults/`: planted faults (patches applied by signoff to a copy), each with the row that catches it.
+- `tests/faults/`: planted faults (patches applied by signoff to a copy), each with the row that catches it:
+  in signoff/dahtia.toml m7_width_slip (M7 at half width in the schematic and the layout alike: tz_hs_top),
+  mpz_width_slip (tz_hs_top), miller_cap_slip (overshoot) and cci2_bias_slip (the second conveyor on the wrong
+  bias line at the level above, which no block run sees: the model row); in signoff/core.toml m7_finger_open
+  (a drawn finger left unconnected: LVS).
 - `tools/crossings.py` (`make crossings`, docs/crossings.md): the benches at the crossings of the
   specification's ranges outside the locked corners; `tools/mismatch300.py` (`make mismatch300`,
   docs/mismatch300.md): the 300-sample mismatch record.

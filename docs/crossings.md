@@ -1,6 +1,6 @@
 # Runs at the crossings outside the locked corners
 
-Made by `make crossings` (tools/crossings.py) on commit ec0c0c7 with uncommitted changes, on the **schematic** (the leaf netlists that `make` writes, with the estimated wire loads of netlist/dahtia.spice; no layout), one plain ngspice run per bench and setting with the kit's models of the crossing. A figure in bold misses a row of signoff/dahtia.toml that holds at every corner (named). Worst value of each run: the smallest headroom, the larger of the two delay spreads (rising and falling).
+Made by `make crossings` (tools/crossings.py) on commit b7e34cc, on the **schematic** (the leaf netlists that `make` writes, with the estimated wire loads of netlist/dahtia.spice; no layout), one plain ngspice run per bench and setting with the kit's models of the crossing. A figure in bold misses a row of signoff/dahtia.toml that holds at every corner (named). Worst value of each run: the smallest headroom, the larger of the two delay spreads (rising and falling).
 
 | crossing | fets | R and C | temp | vdd |
 |---|---|---|---|---|
@@ -17,66 +17,66 @@ Made by `make crossings` (tools/crossings.py) on commit ec0c0c7 with uncommitted
 
 | crossing | tz_dbohm hs=1 v=1.0 | bw_mhz hs=1 v=1.0 | peaking_db hs=1 v=1.0 | tz_dbohm hs=1 v=0.1 | bw_mhz hs=1 v=0.1 | peaking_db hs=1 v=0.1 | tz_dbohm hs=0 v=1.0 | bw_mhz hs=0 v=1.0 | peaking_db hs=0 v=1.0 | tz_dbohm hs=0 v=0.1 | bw_mhz hs=0 v=0.1 | peaking_db hs=0 v=0.1 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_highR_hot_lowV | 97.84 | 18.3 | 0.4535 | 77.84 | 16.22 | 0.1489 | 83.86 | 18.29 | 0.4537 | 63.86 | 16.21 | 0.148 |
-| ss_lowR_hot_lowV | 97.36 | 14.92 | 0.4516 | 77.27 | 13.4 | 0.1416 | 83.38 | 14.91 | 0.4517 | 63.29 | 13.39 | 0.1408 |
-| fs_highR_hot_lowV | 97.19 | 18.67 | 0.466 | 77.81 | 16.48 | 0.1544 | 83.2 | 18.68 | 0.4663 | 63.83 | 16.48 | 0.1537 |
-| fs_lowR_hot_lowV | 96.3 | 15.51 | 0.4659 | 77.23 | 13.82 | 0.1499 | 82.32 | 15.51 | 0.4662 | 63.25 | 13.82 | 0.1492 |
-| sf_highR_hot_lowV | 97.96 | 18.87 | 0.5281 | 77.99 | 16.63 | 0.192 | 83.98 | 18.87 | 0.5284 | 64.01 | 16.64 | 0.1914 |
-| sf_lowR_hot_lowV | 97.65 | 15.52 | 0.5309 | 77.56 | 13.84 | 0.1913 | 83.67 | 15.51 | 0.5312 | 63.59 | 13.84 | 0.1907 |
-| ff_highR_cold_lowV | 98.09 | 24.52 | 0.5165 | 78.56 | 20.84 | 0.2947 | 84.11 | 24.49 | 0.5168 | 64.59 | 20.83 | 0.2943 |
-| ff_lowR_cold_lowV | 98.14 | 21.2 | 0.5312 | 78.29 | 18.19 | 0.3018 | 84.16 | 21.17 | 0.5314 | 64.31 | 18.18 | 0.3014 |
+| ss_highR_hot_lowV | 97.85 | 16.56 | 0.4299 | 77.84 | 18.26 | 0.00094 | 83.87 | 16.55 | 0.4302 | 63.86 | 18.25 | 0.00094 |
+| ss_lowR_hot_lowV | 97.34 | 13.96 | 0.4233 | 77.23 | 14.32 | 0.00158 | 83.36 | 13.95 | 0.4235 | 63.26 | 14.31 | 0.00158 |
+| fs_highR_hot_lowV | 97.26 | 16.99 | 0.4383 | 77.86 | 19.02 | 0.00216 | 83.28 | 17 | 0.4386 | 63.89 | 19.04 | 0.00217 |
+| fs_lowR_hot_lowV | 96.35 | 14.51 | 0.429 | 77.26 | 15.16 | 0.0022 | 82.36 | 14.52 | 0.4294 | 63.28 | 15.17 | 0.0022 |
+| sf_highR_hot_lowV | 97.97 | 17.1 | 0.505 | 77.99 | 18.32 | 9e-05 | 83.99 | 17.1 | 0.5053 | 64.01 | 18.33 | 0.0001 |
+| sf_lowR_hot_lowV | 97.65 | 14.52 | 0.504 | 77.55 | 14.6 | 0.00095 | 83.67 | 14.52 | 0.5042 | 63.57 | 14.6 | 0.00095 |
+| ff_highR_cold_lowV | 98.09 | 22.31 | 0.505 | 78.57 | 23.88 | 0.01142 | 84.11 | 22.3 | 0.5053 | 64.59 | 23.87 | 0.01086 |
+| ff_lowR_cold_lowV | 98.15 | 19.8 | 0.5164 | 78.28 | 20.09 | 0.1004 | 84.18 | 19.78 | 0.5167 | 64.3 | 20.08 | 0.09999 |
 
 ## bwspread
 
 | crossing | bw_ratio hs=1 | bw_min_mhz hs=1 | bw_ratio hs=0 | bw_min_mhz hs=0 |
 |---|---|---|---|---|
-| ss_highR_hot_lowV | 1.129 | 16.22 | 1.128 | 16.21 |
-| ss_lowR_hot_lowV | 1.114 | 13.4 | 1.114 | 13.39 |
-| fs_highR_hot_lowV | 1.133 | 16.48 | 1.133 | 16.48 |
-| fs_lowR_hot_lowV | 1.122 | 13.82 | 1.122 | 13.82 |
-| sf_highR_hot_lowV | 1.134 | 16.63 | 1.134 | 16.64 |
-| sf_lowR_hot_lowV | 1.121 | 13.84 | 1.121 | 13.84 |
-| ff_highR_cold_lowV | 1.176 | 20.84 | 1.176 | 20.83 |
-| ff_lowR_cold_lowV | 1.165 | 18.19 | 1.165 | 18.18 |
+| ss_highR_hot_lowV | 1.102 | 16.56 | 1.102 | 16.55 |
+| ss_lowR_hot_lowV | 1.028 | 13.93 | 1.028 | 13.92 |
+| fs_highR_hot_lowV | 1.12 | 16.99 | 1.12 | 17 |
+| fs_lowR_hot_lowV | 1.046 | 14.49 | 1.047 | 14.49 |
+| sf_highR_hot_lowV | 1.072 | 17.1 | 1.072 | 17.1 |
+| sf_lowR_hot_lowV | 1.009 | 14.48 | 1.009 | 14.48 |
+| ff_highR_cold_lowV | 1.07 | 22.31 | 1.07 | 22.3 |
+| ff_lowR_cold_lowV | 1.017 | 19.76 | 1.017 | 19.74 |
 
 ## thd
 
 | crossing | thd_db hs=1 v=1.0 | out_pp_mv hs=1 v=1.0 |
 |---|---|---|
-| ss_highR_hot_lowV | -38.83 | 305.3 |
-| ss_lowR_hot_lowV | -32.19 **(misses thd)** | 293.7 |
-| fs_highR_hot_lowV | -36.26 | 309 |
-| fs_lowR_hot_lowV | -31.42 **(misses thd)** | 303.4 |
-| sf_highR_hot_lowV | -40.35 | 309 |
-| sf_lowR_hot_lowV | -37.44 | 305 |
-| ff_highR_cold_lowV | -42.06 | 311.7 |
-| ff_lowR_cold_lowV | -41.33 | 309.9 |
+| ss_highR_hot_lowV | -38.63 | 304.3 |
+| ss_lowR_hot_lowV | -31.44 **(misses thd)** | 291 |
+| fs_highR_hot_lowV | -36.06 | 307.1 |
+| fs_lowR_hot_lowV | -30.82 **(misses thd)** | 299.9 |
+| sf_highR_hot_lowV | -40.23 | 308.2 |
+| sf_lowR_hot_lowV | -37.12 | 303.8 |
+| ff_highR_cold_lowV | -42.16 | 311.6 |
+| ff_lowR_cold_lowV | -41.16 | 309.4 |
 
 ## step
 
 | crossing | overshoot_pct hs=1 v=0.1 | delay50_ns hs=1 v=0.1 | step_mv hs=1 v=0.1 | overshoot_pct hs=0 v=0.1 | delay50_ns hs=0 v=0.1 | step_mv hs=0 v=0.1 |
 |---|---|---|---|---|---|---|
-| ss_highR_hot_lowV | 2.638 | 26.59 | 89.12 | 1.359 | 24.19 | 89.04 |
-| ss_lowR_hot_lowV | 3.662 | 28.29 | 63.76 | 0.5953 | 24.97 | 63.83 |
-| fs_highR_hot_lowV | 2.775 | 25.98 | 88.71 | 1.208 | 23.6 | 88.63 |
-| fs_lowR_hot_lowV | 3.883 | 27.37 | 65.3 | 0.7374 | 24.14 | 65.35 |
-| sf_highR_hot_lowV | 3.28 | 25.81 | 92.63 | 1.895 | 23.39 | 92.54 |
-| sf_lowR_hot_lowV | 3.992 | 27.13 | 75.84 | 0.9493 | 24.08 | 75.91 |
-| ff_highR_cold_lowV | 3.21 | 19.27 | 95.85 | 1.968 | 17.39 | 95.8 |
-| ff_lowR_cold_lowV | 3.211 | 20.61 | 94.72 | 0.9201 | 18.62 | 94.74 |
+| ss_highR_hot_lowV | 4.775 | 19.51 | 86.61 | 6.51 | 17.44 | 86.55 |
+| ss_lowR_hot_lowV | 6.448 | 21.63 | 61.29 | 8.115 | 18.56 | 61.35 |
+| fs_highR_hot_lowV | 6.184 | 19.12 | 86.27 | 8.428 | 17.09 | 86.2 |
+| fs_lowR_hot_lowV | 6.536 | 20.75 | 63.36 | 8.422 | 17.86 | 63.41 |
+| sf_highR_hot_lowV | 3.177 | 19.16 | 90.43 | 4.319 | 17.04 | 90.34 |
+| sf_lowR_hot_lowV | 3.161 | 21.07 | 73.63 | 3.687 | 18.21 | 73.7 |
+| ff_highR_cold_lowV | 5.037 | 15.15 | 93.71 | 7.081 | 13.47 | 93.66 |
+| ff_lowR_cold_lowV | 2.646 | 16.05 | 92.73 | 0.5909 | 14.23 | 92.74 |
 
 ## headroom
 
 | crossing | headroom_mv hs=1 v=1.0 | m7_triode_mv hs=1 v=1.0 | headroom_mv hs=1 v=0.1 | headroom_mv hs=0 v=1.0 | headroom_mv hs=0 v=0.1 |
 |---|---|---|---|---|---|
-| ss_highR_hot_lowV | 111.4 (cci1 MXc0) | 187.5 | 111.4 (cci1 MXc0) | 111.4 (cci1 MXc0) | 111.4 (cci1 MXc0) |
-| ss_lowR_hot_lowV | 102.4 (fvf M2) | 296.5 | 76.15 (fvf M2) | 101.1 (fvf M2) | 76.02 (fvf M2) |
-| fs_highR_hot_lowV | 63.9 (bias M5) | 175.4 | 63.9 (bias M5) | 63.9 (bias M5) | 63.9 (bias M5) |
-| fs_lowR_hot_lowV | 60.1 (cci2r Mpz) | 278.8 | 63.9 (bias M5) | 59.58 (cci2r Mpz) | 63.9 (bias M5) |
-| sf_highR_hot_lowV | 99.86 (cci1 MRss) | 170.3 | 99.86 (cci1 MRss) | 99.86 (cci1 MRss) | 99.86 (cci1 MRss) |
-| sf_lowR_hot_lowV | 99.86 (cci1 MRss) | 271.7 | 79.37 (fvf M2) | 99.86 (cci1 MRss) | 79.22 (fvf M2) |
-| ff_highR_cold_lowV | 93.09 (cci2 Mot) | 32.48 | 98.97 (cci1 MRss) | 93.09 (cci2 Mot) | 98.97 (cci1 MRss) |
-| ff_lowR_cold_lowV | 93.58 (cci2 Mot) | 91.06 | 98.97 (cci1 MRss) | 93.58 (cci2 Mot) | 98.97 (cci1 MRss) |
+| ss_highR_hot_lowV | 111.4 (cci1 MXc0) | 172.1 | 111.4 (cci1 MXc0) | 111.4 (cci1 MXc0) | 111.4 (cci1 MXc0) |
+| ss_lowR_hot_lowV | 101.9 (fvf M2) | 273.7 | 75.56 (fvf M2) | 100.6 (fvf M2) | 75.43 (fvf M2) |
+| fs_highR_hot_lowV | 63.9 (bias M5) | 157.3 | 63.9 (bias M5) | 63.9 (bias M5) | 63.9 (bias M5) |
+| fs_lowR_hot_lowV | 63.9 (bias M5) | 252.3 | 63.9 (bias M5) | 63.9 (bias M5) | 63.9 (bias M5) |
+| sf_highR_hot_lowV | 99.86 (cci1 MRss) | 151.9 | 99.86 (cci1 MRss) | 99.86 (cci1 MRss) | 99.86 (cci1 MRss) |
+| sf_lowR_hot_lowV | 99.86 (cci1 MRss) | 244.8 | 78.48 (fvf M2) | 99.86 (cci1 MRss) | 78.33 (fvf M2) |
+| ff_highR_cold_lowV | 98.97 (cci1 MRss) | 21.26 | 98.97 (cci1 MRss) | 98.97 (cci1 MRss) | 98.97 (cci1 MRss) |
+| ff_lowR_cold_lowV | 98.97 (cci1 MRss) | 75.68 | 98.97 (cci1 MRss) | 98.97 (cci1 MRss) | 98.97 (cci1 MRss) |
 
 Devices under 50 mV of headroom (|VDS| - |VDSAT|, the least over the four settings, mV):
 
@@ -93,11 +93,11 @@ Devices under 50 mV of headroom (|VDS| - |VDSAT|, the least over the four settin
 
 | crossing | delay_spread_ns |
 |---|---|
-| ss_highR_hot_lowV | 8.801 **(misses delay_spread_tr)** |
-| ss_lowR_hot_lowV | 9.237 **(misses delay_spread_tr)** |
-| fs_highR_hot_lowV | 8.581 **(misses delay_spread_tr)** |
-| fs_lowR_hot_lowV | 9.255 **(misses delay_spread_tr)** |
-| sf_highR_hot_lowV | 8.616 **(misses delay_spread_tr)** |
-| sf_lowR_hot_lowV | 8.766 **(misses delay_spread_tr)** |
-| ff_highR_cold_lowV | 5.881 **(misses delay_spread_tr)** |
-| ff_lowR_cold_lowV | 6.361 **(misses delay_spread_tr)** |
+| ss_highR_hot_lowV | 2.957 |
+| ss_lowR_hot_lowV | 3.72 |
+| fs_highR_hot_lowV | 2.833 |
+| fs_lowR_hot_lowV | 3.443 |
+| sf_highR_hot_lowV | 2.957 |
+| sf_lowR_hot_lowV | 3.775 |
+| ff_highR_cold_lowV | 2.286 |
+| ff_lowR_cold_lowV | 2.505 |

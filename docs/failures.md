@@ -208,7 +208,8 @@ scratch runs of the core with its conveyors.
    fs_highR_hot_lowV headroom`). The whole run then met every row but loop_alive (overshoot 5.6 % at
    ss_cold), but `make crossings` on the schematic core read 10.0 and 10.1 % at the fs/85 C/1.62 V
    crossings (hs=0 bottom). Cx at 4.6 x 4.6: 7.4 and 7.5 % there, delay spread 3.62 ns at ff_hot;
-   taken: 4.8 x 4.8 (49 fF): 8.4 % there, 3.46 ns at ff_hot (`signoff sim ... delay --corner ff_hot`).
+   taken: 4.8 x 4.8 (49 fF): 8.4 % there, 3.46 ns at ff_hot (`signoff sim ... delay --corner ff_hot`);
+   the whole run on it: overshoot 4.8 % at the ss_cold range bottom, 5.3 % worst (ff_hot, top).
 
 ## The output path at the 1.62 V crossings
 
@@ -252,7 +253,8 @@ sweeps of the photocurrent to read each stage's static transfer.
    12/3 (L = 3): -33.2 and -32.7 dB, not taken (the Z copy's fault patch names the 6/1.5 devices, node R's
    capacitance doubles, and the core's -32.0 dB stays). Attempt 3: the replica's X and Z devices at 27/3
    (less of its Z copy's output conductance at node R): -32.2 and -31.2 dB, no gain. The rest lies in the
-   drawn core (cells/core.sch, layout/core.tcl), not in the output path.
+   drawn core (cells/core.sch, layout/core.tcl), not in the output path. After items 34 and 35 (the pair
+   at 2.54/2.2, the neutralizer): -31.4 and -30.8 dB (`make crossings` on b7e34cc).
 32. **The 100 mV step reaches 64 to 66 mV at low R and 85 C** (89 to 93 mV at high R, 95 to 96 mV at
    ff/0 C). Not the output stage: in a DC sweep at ss/low R/85 C, hs=1, vctrl=0.1, with 14 uA of the
    16 uA step, M2 keeps 77 to 143 mV from triode, while the core's follower source M9 is 121 mV into
@@ -320,14 +322,15 @@ VC1, and 4 pA/rtHz needs about a third of the input noise power removed, most of
 
 ## The 300-sample record at ff_hot
 
-39. **Three of 300 samples outside +-1.5 dB at ff_hot, the top setting** (`make mismatch300` on commit
-   dc58543, docs/mismatch300.md: -1.64, -1.75 and -1.70 dB; sigma 0.45 dB; none dead; ss_cold none
-   outside). The record on 6e17468 had none outside (worst -1.46 dB), the one on ca71507 four; these are
+39. **Two or three of 300 samples outside +-1.5 dB at ff_hot, the top setting** (`make mismatch300` on
+   commit dc58543: -1.64, -1.75 and -1.70 dB, sigma 0.45 dB; on b7e34cc, docs/mismatch300.md: -1.71 and
+   -1.74 dB, sigma 0.44 dB; none dead; ss_cold none outside, worst -1.44 dB). The record on 6e17468 had none outside (worst -1.46 dB), the one on ca71507 four; these are
    different draws, not a better and a worse circuit: signoff fixes a seed a sample, but the drawn core's
-   extraction numbers its devices anew when the layout changes, and the same seeds then fall on other
-   devices. Checked by rerunning samples 31, 103 and 300 of this record's decks with the neutralizer's
+   extraction numbered its devices anew when the layout changed (Cx was X39 in the extracted netlist,
+   then X44), which changes the order in which each device's mismatch is drawn, so the same seeds fall
+   on other devices. Checked by rerunning samples 31, 103 and 300 of the dc58543 record's decks with the neutralizer's
    copies put back to 1:1 (the 6e17468 circuit) in the extracted netlist: -1.62, -1.71 and -1.69 dB,
-   so the neutralizer does not set them. In sample 103 (ngspice on the record's deck, with signoff's
+   so the neutralizer does not set them. In its sample 103 (ngspice on that deck, with signoff's
    compatibility mode hsa): VC1 and VC2 within 1 % of the mismatch-free run, but node C idles 124 mV
    low (0.545 V against 0.669 V), the main path brings 29.8 uA through Mg against 32.4 uA, the replica
    conveyor's Z brings 31.2 uA against 30.7 uA, and node R's diode Mp is left with 4.6 of its 7.6 uA;
