@@ -334,10 +334,10 @@ VC1, and 4 pA/rtHz needs about a third of the input noise power removed, most of
    compatibility mode hsa): VC1 and VC2 within 1 % of the mismatch-free run, but node C idles 124 mV
    low (0.545 V against 0.669 V), the main path brings 29.8 uA through Mg against 32.4 uA, the replica
    conveyor's Z brings 31.2 uA against 30.7 uA, and node R's diode Mp is left with 4.6 of its 7.6 uA;
-   TZ at node C is 1.75 dB low with the output stage's gain unchanged. The dark current that node R
-   cancels at the top (30 to 45 uA at ff_hot) against a standing current of ~7.6 uA in Mp leaves that
-   node's current, and the gain taken from it, open to a few percent of mismatch between the main
-   and replica chains. Not fixed: a larger standing current in Mp costs supply current (power is 390.6
-   of 400 uW) and the copy into C with it; a better-matched replica chain (the core's replica pair and
-   the replica conveyor's X/Z devices) costs area and node R's capacitance. The target stays in
-   signoff/pending (mismatch300).
+   TZ at node C is 1.75 dB low with the output stage's gain unchanged. An ac run at 10 kHz of sample 103
+   of the b7e34cc record (-1.74 dB there) places the loss upstream of node R: the signal current reaching Mp (its gm times the swing of
+   N7) is 19 % below the mismatch-free run's, and the Z copy keeps its ratio to Mp (gm 35.3 against
+   33.9 uS, 49.2 against 47.5 mismatch-free), so node R's low standing current is a symptom, not the
+   cause; the core's follower source M9 keeps 0.65 V over its knee in that sample. Which device of the
+   first conveyor or the core takes the 19 % was not found. Not fixed, no circuit attempt yet; the
+   target stays in signoff/pending (mismatch300).
