@@ -338,6 +338,14 @@ VC1, and 4 pA/rtHz needs about a third of the input noise power removed, most of
    of the b7e34cc record (-1.74 dB there) places the loss upstream of node R: the signal current reaching Mp (its gm times the swing of
    N7) is 19 % below the mismatch-free run's, and the Z copy keeps its ratio to Mp (gm 35.3 against
    33.9 uS, 49.2 against 47.5 mismatch-free), so node R's low standing current is a symptom, not the
-   cause; the core's follower source M9 keeps 0.65 V over its knee in that sample. Which device of the
-   first conveyor or the core takes the 19 % was not found. Not fixed, no circuit attempt yet; the
-   target stays in signoff/pending (mismatch300).
+   cause; the core's follower source M9 keeps 0.65 V over its knee in that sample. Then the same deck
+   with the mismatch of one cell's transistors, or of one group of cci1's devices, set to zero (a copy of
+   the kit's four MOSFET subcircuits with the mismatch term multiplied by 0, so every other draw stays
+   as it was; scratch runs, not in the project): -1.74 dB with all, -0.02 dB with cci1's off, and
+   -1.37, -1.62, -1.86 and -1.76 dB with cci2r's, cci2's, the core's and bias's off; within cci1, the Z
+   units MZ0-4 off give -0.85 dB, the X units MX0-4 -1.15, the replica units MR0-4 -1.26, MRd0-4 -1.48,
+   every other group -1.70 to -1.76. The tail is the first conveyor's X-to-Z copy: five 8/0.5 regular-Vt
+   units each side, W/L 16 near weak inversion (gm/I ~19/V), 4 um2 a unit at L = 0.5. Not fixed, no
+   circuit attempt yet: units of the same W/L on four times the area (16/1) would halve their sigma, but
+   put about four times the gate capacitance on CCI1_G against the 3.2 pF Miller capacitor, which lowers
+   the input pole; the target stays in signoff/pending (mismatch300).
