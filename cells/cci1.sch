@@ -112,8 +112,8 @@ C {lab_pin.sym} 900 510 0 1 {name=l22 sig_type=std_logic lab=CCI1_G}
 T {3.2 pF Miller: above C_IN, so the sense pair's noise reaches Z attenuated by C_IN/Cc} 990 460 0 0 0.2 0.2 {}
 T {Cc on the gate side of the loop break: the opened loop holds no Miller loop of its own, so its return ratio is open-loop stable} 990 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 720 0 0 {name=MX0
-L=0.5
-W=8
+L=0.7
+W=11.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -127,10 +127,10 @@ C {lab_pin.sym} 220 750 0 1 {name=l23 sig_type=std_logic lab=XC}
 C {lab_pin.sym} 180 720 0 0 {name=l24 sig_type=std_logic lab=CCI1_G}
 C {lab_pin.sym} 220 690 0 1 {name=l25 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 720 0 1 {name=l26 sig_type=std_logic lab=VDD}
-T {X device, 5 units of 8/0.5 (W/L 16, near weak inversion): gm ~190 uS puts the input pole near 25 MHz} 290 700 0 0 0.2 0.2 {}
+T {X device, 5 units of 11.2/0.7 (W/L 16, near weak inversion): gm ~190 uS sets the input pole; 7.8 um2 a unit, as are the Z legs, the top-up legs and the replica's units: at 8/0.5 the X-to-Z copy set the 300-sample tail at ff_hot (-1.74 dB, sample 103; -1.12 dB at 11.2/0.7), and at 16/1 the gate capacitance on CCI1_G against the Miller capacitor took the bandwidth at tt to 13.6 MHz (16.5 at 11.2/0.7)} 290 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 720 0 0 {name=MX1
-L=0.5
-W=8
+L=0.7
+W=11.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -146,8 +146,8 @@ C {lab_pin.sym} 920 690 0 1 {name=l29 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 720 0 1 {name=l30 sig_type=std_logic lab=VDD}
 T {X unit 2 of 5 (units, not a wide device: the Z legs must copy it unit for unit)} 990 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 960 0 0 {name=MX2
-L=0.5
-W=8
+L=0.7
+W=11.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -163,8 +163,8 @@ C {lab_pin.sym} 220 930 0 1 {name=l33 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 960 0 1 {name=l34 sig_type=std_logic lab=VDD}
 T {X unit 3 of 5} 290 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 960 0 0 {name=MX3
-L=0.5
-W=8
+L=0.7
+W=11.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -180,8 +180,8 @@ C {lab_pin.sym} 920 930 0 1 {name=l37 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 960 0 1 {name=l38 sig_type=std_logic lab=VDD}
 T {X unit 4 of 5} 990 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1200 0 0 {name=MX4
-L=0.5
-W=8
+L=0.7
+W=11.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -343,8 +343,8 @@ C {lab_pin.sym} 920 2190 0 1 {name=l76 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 2160 0 1 {name=l77 sig_type=std_logic lab=VSS}
 T {3.4 pF MOS cap; tau ~3 us} 990 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 2400 0 0 {name=MZ0
-L=0.5
-W=8
+L=0.7
+W=11.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -394,8 +394,8 @@ C {lab_pin.sym} 220 2670 0 1 {name=l88 sig_type=std_logic lab=ZD0}
 C {lab_pin.sym} 220 2640 0 1 {name=l89 sig_type=std_logic lab=VSS}
 T {always-on switch: leg 0 sees the same drop as the steered legs} 290 2620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 2640 0 0 {name=MZ1
-L=0.5
-W=8
+L=0.7
+W=11.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -462,8 +462,8 @@ C {lab_pin.sym} 220 3150 0 1 {name=l104 sig_type=std_logic lab=ZD1}
 C {lab_pin.sym} 220 3120 0 1 {name=l105 sig_type=std_logic lab=VSS}
 T {leg 1 to ground in the high-current range} 290 3100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 3120 0 0 {name=MZ2
-L=0.5
-W=8
+L=0.7
+W=11.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -530,8 +530,8 @@ C {lab_pin.sym} 220 3630 0 1 {name=l120 sig_type=std_logic lab=ZD2}
 C {lab_pin.sym} 220 3600 0 1 {name=l121 sig_type=std_logic lab=VSS}
 T {leg 2 to ground (hs=0)} 290 3580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 3600 0 0 {name=MZ3
-L=0.5
-W=8
+L=0.7
+W=11.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -598,8 +598,8 @@ C {lab_pin.sym} 220 4110 0 1 {name=l136 sig_type=std_logic lab=ZD3}
 C {lab_pin.sym} 220 4080 0 1 {name=l137 sig_type=std_logic lab=VSS}
 T {leg 3 to ground (hs=0)} 290 4060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 4080 0 0 {name=MZ4
-L=0.5
-W=8
+L=0.7
+W=11.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -700,8 +700,8 @@ C {lab_pin.sym} 220 4830 0 1 {name=l160 sig_type=std_logic lab=RSS}
 C {lab_pin.sym} 220 4800 0 1 {name=l161 sig_type=std_logic lab=VSS}
 T {... with its cascode} 290 4780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 4800 0 0 {name=MRd0
-L=0.5
-W=8
+L=0.7
+W=11.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -717,8 +717,8 @@ C {lab_pin.sym} 920 4770 0 1 {name=l164 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 4800 0 1 {name=l165 sig_type=std_logic lab=VDD}
 T {... into 5 X units, gate on the cascode drain (wide-swing diode)} 990 4780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 5040 0 0 {name=MRd1
-L=0.5
-W=8
+L=0.7
+W=11.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -734,8 +734,8 @@ C {lab_pin.sym} 220 5010 0 1 {name=l168 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 5040 0 1 {name=l169 sig_type=std_logic lab=VDD}
 T {replica diode unit 2} 290 5020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 5040 0 0 {name=MRd2
-L=0.5
-W=8
+L=0.7
+W=11.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -751,8 +751,8 @@ C {lab_pin.sym} 920 5010 0 1 {name=l172 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 5040 0 1 {name=l173 sig_type=std_logic lab=VDD}
 T {replica diode unit 3} 990 5020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 5280 0 0 {name=MRd3
-L=0.5
-W=8
+L=0.7
+W=11.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -768,8 +768,8 @@ C {lab_pin.sym} 220 5250 0 1 {name=l176 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 5280 0 1 {name=l177 sig_type=std_logic lab=VDD}
 T {replica diode unit 4} 290 5260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 5280 0 0 {name=MRd4
-L=0.5
-W=8
+L=0.7
+W=11.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -870,8 +870,8 @@ C {lab_pin.sym} 220 5970 0 1 {name=l200 sig_type=std_logic lab=RD}
 C {lab_pin.sym} 220 6000 0 1 {name=l201 sig_type=std_logic lab=VDD}
 T {replica diode cascode 5} 290 5980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 6000 0 0 {name=MR0
-L=0.5
-W=8
+L=0.7
+W=11.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -887,8 +887,8 @@ C {lab_pin.sym} 920 5970 0 1 {name=l204 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 6000 0 1 {name=l205 sig_type=std_logic lab=VDD}
 T {ZR: 5 units = IB into the core's replica, built like Z so dark currents cancel} 990 5980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 6240 0 0 {name=MR1
-L=0.5
-W=8
+L=0.7
+W=11.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -904,8 +904,8 @@ C {lab_pin.sym} 220 6210 0 1 {name=l208 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 6240 0 1 {name=l209 sig_type=std_logic lab=VDD}
 T {ZR unit 2} 290 6220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 6240 0 0 {name=MR2
-L=0.5
-W=8
+L=0.7
+W=11.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -921,8 +921,8 @@ C {lab_pin.sym} 920 6210 0 1 {name=l212 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 6240 0 1 {name=l213 sig_type=std_logic lab=VDD}
 T {ZR unit 3} 990 6220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 6480 0 0 {name=MR3
-L=0.5
-W=8
+L=0.7
+W=11.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -938,8 +938,8 @@ C {lab_pin.sym} 220 6450 0 1 {name=l216 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 6480 0 1 {name=l217 sig_type=std_logic lab=VDD}
 T {ZR unit 4} 290 6460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 6480 0 0 {name=MR4
-L=0.5
-W=8
+L=0.7
+W=11.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1040,8 +1040,8 @@ C {lab_pin.sym} 220 7170 0 1 {name=l240 sig_type=std_logic lab=RC}
 C {lab_pin.sym} 220 7200 0 1 {name=l241 sig_type=std_logic lab=VDD}
 T {ZR cascode 5} 290 7180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 7200 0 0 {name=MT0
-L=0.5
-W=8
+L=0.7
+W=11.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1057,8 +1057,8 @@ C {lab_pin.sym} 920 7170 0 1 {name=l244 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 7200 0 1 {name=l245 sig_type=std_logic lab=VDD}
 T {top-up: 4 replica units = 4/5 IB, so the core idles at IB in both ranges} 990 7180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 7440 0 0 {name=MT1
-L=0.5
-W=8
+L=0.7
+W=11.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1074,8 +1074,8 @@ C {lab_pin.sym} 220 7410 0 1 {name=l248 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 7440 0 1 {name=l249 sig_type=std_logic lab=VDD}
 T {top-up unit 2} 290 7420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 7440 0 0 {name=MT2
-L=0.5
-W=8
+L=0.7
+W=11.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1091,8 +1091,8 @@ C {lab_pin.sym} 920 7410 0 1 {name=l252 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 7440 0 1 {name=l253 sig_type=std_logic lab=VDD}
 T {top-up unit 3} 990 7420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 7680 0 0 {name=MT3
-L=0.5
-W=8
+L=0.7
+W=11.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
