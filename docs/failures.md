@@ -254,7 +254,7 @@ sweeps of the photocurrent to read each stage's static transfer.
    capacitance doubles, and the core's -32.0 dB stays). Attempt 3: the replica's X and Z devices at 27/3
    (less of its Z copy's output conductance at node R): -32.2 and -31.2 dB, no gain. The rest lies in the
    drawn core (cells/core.sch, layout/core.tcl), not in the output path. After items 34 and 35 (the pair
-   at 2.54/2.2, the neutralizer): -31.4 and -30.8 dB (`make crossings` on b7e34cc).
+   at 2.54/2.2, the neutralizer): -31.4 and -30.8 dB (`make crossings` on b7e34cc and on 37e643c).
 32. **The 100 mV step reaches 64 to 66 mV at low R and 85 C** (89 to 93 mV at high R, 95 to 96 mV at
    ff/0 C). Not the output stage: in a DC sweep at ss/low R/85 C, hs=1, vctrl=0.1, with 14 uA of the
    16 uA step, M2 keeps 77 to 143 mV from triode, while the core's follower source M9 is 121 mV into
@@ -323,7 +323,7 @@ VC1, and 4 pA/rtHz needs about a third of the input noise power removed, most of
 ## The 300-sample record at ff_hot
 
 39. **Two or three of 300 samples outside +-1.5 dB at ff_hot, the top setting** (`make mismatch300` on
-   commit dc58543: -1.64, -1.75 and -1.70 dB, sigma 0.45 dB; on b7e34cc, docs/mismatch300.md: -1.71 and
+   commit dc58543: -1.64, -1.75 and -1.70 dB, sigma 0.45 dB; on b7e34cc: -1.71 and
    -1.74 dB, sigma 0.44 dB; none dead; ss_cold none outside, worst -1.44 dB). The record on 6e17468 had none outside (worst -1.46 dB), the one on ca71507 four; these are
    different draws, not a better and a worse circuit: signoff fixes a seed a sample, but the drawn core's
    extraction numbered its devices anew when the layout changed (Cx was X39 in the extracted netlist,
@@ -345,7 +345,13 @@ VC1, and 4 pA/rtHz needs about a third of the input noise power removed, most of
    -1.37, -1.62, -1.86 and -1.76 dB with cci2r's, cci2's, the core's and bias's off; within cci1, the Z
    units MZ0-4 off give -0.85 dB, the X units MX0-4 -1.15, the replica units MR0-4 -1.26, MRd0-4 -1.48,
    every other group -1.70 to -1.76. The tail is the first conveyor's X-to-Z copy: five 8/0.5 regular-Vt
-   units each side, W/L 16 near weak inversion (gm/I ~19/V), 4 um2 a unit at L = 0.5. Not fixed, no
-   circuit attempt yet: units of the same W/L on four times the area (16/1) would halve their sigma, but
-   put about four times the gate capacitance on CCI1_G against the 3.2 pF Miller capacitor, which lowers
-   the input pole; the target stays in signoff/pending (mismatch300).
+   units each side, W/L 16 near weak inversion (gm/I ~19/V), 4 um2 a unit at L = 0.5. Scratch runs of
+   that sample and of the ac bench with every such unit (X, Z, top-up and replica) resized at the same
+   W/L: 16/1 -0.74 dB, but 13.6 MHz at the tt top (the gate capacitance on CCI1_G against the 3.2 pF
+   Miller capacitor lowers the input pole; goal 15); 11.2/0.7 -1.12 dB and 16.5 MHz. Fix: 11.2/0.7
+   (cells/cci1.sch). `make mismatch300` on 37e643c: none dead and none outside +-1.5 dB at ss_cold or
+   ff_hot (worst -1.47 dB at ff_hot, thin; sigma 0.39 and 0.38 dB against 0.43 and 0.44); the whole run:
+   bandwidth 16.5 MHz worst at tt (18.2 before), 13.2 at ff_hot, every row but loop_alive met; but at
+   the crossings (`make crossings` on 37e643c) the transistors' delay spread rose to 4.09 ns at ss/low R/85 C
+   and 4.05 at sf/low R/85 C (3.72 and 3.78 before; limit 4): kept, as the yield target outweighs 0.1 ns
+   at two crossings, and listed in signoff/pending (crossings).
