@@ -278,7 +278,7 @@ C {lab_pin.sym} 220 1890 0 1 {name=l59 sig_type=std_logic lab=NP}
 C {lab_pin.sym} 180 1920 0 0 {name=l60 sig_type=std_logic lab=VG8F}
 C {lab_pin.sym} 220 1950 0 1 {name=l61 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 1920 0 1 {name=l62 sig_type=std_logic lab=VSS}
-T {neutralizer bias: ~1.9 uA sink (0.84/4) on VG8F, the filtered follower level (VC1 + VGS of M8r): its overdrive is VC1 plus M8r's, so the current holds over tt, ss_cold and ff_hot (G16 gave 0.5 to 1.1 uA); at 0.8 uA (0.42/4) NP's pole came late and the range-bottom step overshot 13.4 % at ss_cold, 1.9 uA gives 7.4 %; the copies are half-size, so the twin's cut in CCI2r's X current (~1.1 uA) stays small enough for its follower source MF at fs, 1.62 V, 85 C (with 1:1 copies, 2.2 uA, MF came within 13 mV of triode there)} 290 1900 0 0 0.2 0.2 {}
+T {neutralizer bias: ~1.9 uA sink (0.84/4) on VG8F, the filtered follower level (VC1 + VGS of M8r): its overdrive is VC1 plus M8r's, so the current holds over tt, ss_cold and ff_hot (G16 gave 0.5 to 1.1 uA); at 0.8 uA (0.42/4) NP's pole came late and the range-bottom step overshot 13.4 % at ss_cold, 1.9 uA gave 7.4 % (step runs with 1:1 copies; 4.6 % in the whole run on 37e643c); the copies are half-size, so the twin's cut in CCI2r's X current (~1.1 uA) stays small enough for its follower source MF at fs, 1.62 V, 85 C (with 1:1 copies, 2.2 uA, MF came within 13 mV of triode there)} 290 1900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1920 0 0 {name=Mpd
 L=1
 W=4
@@ -339,4 +339,4 @@ spiceprefix=X
 }
 C {lab_pin.sym} 200 2370 0 1 {name=l75 sig_type=std_logic lab=NP}
 C {lab_pin.sym} 200 2430 0 1 {name=l76 sig_type=std_logic lab=CORE_G}
-T {49 fF MIM (4.8 x 4.8 at 2 fF/um2, top plate on NP): through the 1:2 copy it takes out of D7 the current of 25 fF, above Cgd7 at VC2 = 30 mV, so it also leaves a left-half-plane zero that scales as 1/VC2 like the second conveyor's node pole and offsets it (with the 1:2 copies, 4.6 x 4.6 gave 3.6 ns of delay spread at ff_hot and 7.5 % overshoot at the fs, 1.62 V, 85 C crossings, 4.8 x 4.8 3.5 ns and 8.4 %, 5.1 x 5.1 3.3 ns and 10.1 %); MIM: linear over the 0.33 V from G to NP, where a MOS cap would sit at threshold} 290 2380 0 0 0.2 0.2 {}
+T {49 fF MIM (4.8 x 4.8 at 2 fF/um2, top plate on NP): through the 1:2 copy it takes out of D7 the current of 25 fF, above Cgd7 at VC2 = 30 mV, so it also leaves a left-half-plane zero that scales as 1/VC2 like the second conveyor's node pole and offsets it (with the 1:2 copies and cci1's units still at 8/0.5, 4.6 x 4.6 gave 3.6 ns of delay spread at ff_hot and 7.5 % overshoot at the fs, 1.62 V, 85 C crossings, 4.8 x 4.8 3.5 ns and 8.4 %, 5.1 x 5.1 3.3 ns and 10.1 %); MIM: linear over the 0.33 V from G to NP, where a MOS cap would sit at threshold} 290 2380 0 0 0.2 0.2 {}
