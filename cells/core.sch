@@ -260,7 +260,7 @@ C {lab_pin.sym} 180 1680 0 0 {name=l56 sig_type=std_logic lab=REP_G}
 C {lab_pin.sym} 220 1710 0 1 {name=l57 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 1680 0 1 {name=l58 sig_type=std_logic lab=VSS}
 T {0.85 pF: slows the replica loop (it carries only DC) and filters its noise} 290 1660 0 0 0.2 0.2 {}
-T {M7's gate-drain capacitance (27 fF at VC2 = 30 mV, where gm7 = beta*VC2 is 9 uS) feeds the gate step into D7 against gm7: a right-half-plane zero near 55 MHz at the range bottoms;} 0 1820 0 0 0.35 0.35 {}
+T {M7's gate-drain capacitance (19 fF at VC2 = 30 mV at tt, where gm7 = beta*VC2 is 9 uS) feeds the gate step into D7 against gm7: a right-half-plane zero near 77 MHz at the range bottoms;} 0 1820 0 0 0.35 0.35 {}
 T {Cx takes a current of the opposite sign out of D7 through the diode Mpd and its copy Mpo (Mpt, its twin, feeds D16 so the replica cancels the copy's DC)} 0 1860 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1920 0 0 {name=Msk
 L=4
@@ -332,11 +332,11 @@ C {lab_pin.sym} 920 2160 0 1 {name=l74 sig_type=std_logic lab=VDD}
 T {twin of Mpo into D16, at the same VC2: CCI2r brings the same DC into node R, so R, C and the gain law keep their levels} 990 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 2400 0 0 {name=Cx
 model=cap_mim_m3_1
-W=4.8
-L=4.8
+W=5.0
+L=5.0
 MF=1
 spiceprefix=X
 }
 C {lab_pin.sym} 200 2370 0 1 {name=l75 sig_type=std_logic lab=NP}
 C {lab_pin.sym} 200 2430 0 1 {name=l76 sig_type=std_logic lab=CORE_G}
-T {49 fF MIM (4.8 x 4.8 at 2 fF/um2, top plate on NP): through the 1:2 copy it takes out of D7 the current of 25 fF, above Cgd7 at VC2 = 30 mV, so it also leaves a left-half-plane zero that scales as 1/VC2 like the second conveyor's node pole and offsets it (with the 1:2 copies and cci1's units still at 8/0.5, 4.6 x 4.6 gave 3.6 ns of delay spread at ff_hot and 7.5 % overshoot at the fs, 1.62 V, 85 C crossings, 4.8 x 4.8 3.5 ns and 8.4 %, 5.1 x 5.1 3.3 ns and 10.1 %); MIM: linear over the 0.33 V from G to NP, where a MOS cap would sit at threshold} 290 2380 0 0 0.2 0.2 {}
+T {53 fF MIM (5.0 x 5.0 at 2 fF/um2 and its edges, top plate on NP): through the 1:2 copy it takes out of D7 the current of 26 fF, above Cgd7 at VC2 = 30 mV, so it also leaves a left-half-plane zero that scales as 1/VC2 like the second conveyor's node pole and offsets it; its size trades the delay spread at the low-R, 1.62 V, 85 C crossings against the overshoot at the fs ones (schematic runs at those crossings with cci1's units at 11.2/0.7: 4.8 x 4.8 gave 4.09 ns at ss and 8.2 % at fs, 5.0 x 5.0 3.95 ns and 9.3 %, 5.2 x 5.2 3.81 ns and 10.5 %; limits 4 ns and 10 %); MIM: linear over the 0.33 V from G to NP, where a MOS cap would sit at threshold} 290 2380 0 0 0.2 0.2 {}

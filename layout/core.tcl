@@ -25,7 +25,7 @@ set nsk_l   4.0
 set np_w    4.0   ;# Mpd (pfet_01v8_lvt): the neutralizer's diode
 set npc_w   2.0   ;# Mpo Mpt (pfet_01v8_lvt): its two half-size copies, top edges in line with Mpd's
 set np_l    1.0
-set cx_wl   4.8   ;# Cx (cap_mim_m3_1): W = L
+set cx_wl   5.0   ;# Cx (cap_mim_m3_1): W = L
 
 # ---- drawing helpers (um) ----
 proc rect {layer x1 y1 x2 y2} {
