@@ -32,7 +32,7 @@ g_f the output stage's gain; every factor is a ratio of like devices or a bench 
 
 ## Results
 
-From `signoff run signoff/dahtia.toml` on commit 37e643c (the project's sign-off, every row; corners tt, ss_cold = ss/1.62 V/0 C/
+From `signoff run signoff/dahtia.toml` on commit 65bd63f (the project's sign-off, every row; corners tt, ss_cold = ss/1.62 V/0 C/
 high R and C, ff_hot = ff/1.98 V/85 C/low R and C). The **core is extracted** from its layout (layout/core.tcl,
 Magic, capacitance only); the other eight leaves are **schematics** with estimated wire loads (signoff's table
 words every row "on the schematic" while any leaf is). Worst over the corners and settings of each row.
@@ -42,23 +42,23 @@ words every row "on the schematic" while any leaf is). Worst over the corners an
 | function_tt / function (overlap of 80 dBOhm inside both ranges) | >= 0 dB | 2.58 / 2.40 dB | tt / ss_cold | met |
 | tz_hs_top | >= 94 dBOhm | 97.3 dBOhm (98.1 at tt) | ff_hot | met |
 | tz_hc_bottom | <= 66 dBOhm | 64.3 dBOhm | ss_cold | met |
-| bandwidth | >= 5 MHz | 13.2 MHz (up to 20.4) | ff_hot, hs=1, vctrl=0.7 | met |
-| bandwidth_goal / bandwidth_tt (own rows) | >= 10 / >= 15 MHz | 13.2 / 16.5 MHz | ff_hot / tt | met |
-| bw_ratio (own row: max/min over VCTRL in a range) | <= 1.3 | 1.09 (first cut 2.4) | ss_cold, hs=0 | met |
+| bandwidth | >= 5 MHz | 13.0 MHz (up to 20.6) | ff_hot, hs=1, vctrl=1.0 | met |
+| bandwidth_goal / bandwidth_tt (own rows) | >= 10 / >= 15 MHz | 13.0 / 16.3 MHz | ff_hot / tt | met |
+| bw_ratio (own row: max/min over VCTRL in a range) | <= 1.3 | 1.12 (first cut 2.4) | ss_cold, hs=0 | met |
 | overshoot, rising and falling steps | <= 10 % | 5.5 % | ff_hot, hs=1, vctrl=1.0 | met |
 | noise at 1 MHz | <= 6 pA/rtHz | 5.50 pA/rtHz | tt | met (stretch 4: not met) |
 | mismatch_pd_bias (40 samples) | <= 50 mV | 24.7 mV | ss_cold | met |
-| mismatch_tz (40 samples, top) | +-1.5 dB | -0.74 to +1.17 dB | ss_cold | met |
-| mismatch_tz_bottom (own row, 40 samples, vctrl = 0.1, both ranges) | +-1.5 dB | -0.96 to +1.23 dB | ss_cold | met |
+| mismatch_tz (40 samples, top) | +-1.5 dB | -1.08 to +1.12 dB | ss_cold | met |
+| mismatch_tz_bottom (own row, 40 samples, vctrl = 0.1, both ranges) | +-1.5 dB | -0.93 to +1.18 dB | ss_cold | met |
 | d7_offset (own row: sigma of D7 - VC2) | <= 1 mV | 0.76 mV (first cut 4.1) | ss_cold | met |
 | thd, 300 mVpp at 1 MHz | <= -34 dB | -41.1 dB | ss_cold | met |
 | power | <= 400 uW | 390.4 uW | tt, hs=1, vctrl=1.0 | met |
 | stability (phase margin, dark, step and full-scale current; the two slow loops too) | >= 60 deg | 62.8 deg | tt, hs=0, vctrl=1.0 | met |
 | loop_alive (own row: DC loop gain of every loop) | >= 20 dB | -16.8 dB | core's follower at full scale, range bottoms, ff_hot | **not met** |
-| delay_spread_tr (own row: transistors' 50% delay over all settings, each direction) | <= 4 ns | 3.70 ns (tt 2.74, ss_cold 2.49; first cut 15.8) | ff_hot | met |
+| delay_spread_tr (own row: transistors' 50% delay over all settings, each direction) | <= 4 ns | 3.58 ns (tt 2.67, ss_cold 2.43; first cut 15.8) | ff_hot | met |
 | headroom (own row: VDS - VDSAT of every named source and cascode) / m7_triode | >= 50 / >= 0 mV | 76 / 41 mV | ss_cold | met |
 | model (Verilog-A, parameters from block runs, against the transistors' TZ) | <= 1 dB | 0.041 dB | ss_cold | met |
-| delay_spread (the model's 50% delay spread; stretch) | <= 4 ns | 3.11 ns (tt 2.51, ss_cold 2.32) | ff_hot | met |
+| delay_spread (the model's 50% delay spread; stretch) | <= 4 ns | 3.03 ns (tt 2.44, ss_cold 2.25) | ff_hot | met |
 
 The model (model/dahtia.va) takes its parameters from block runs at each corner (benches/model.py) and is
 held against the whole receiver on transistors at settings that no block run used; its 50% delay is printed
@@ -67,16 +67,16 @@ TZ against IBIAS and the noise spectrum are in docs/datasheet.md; no row holds s
 at 10 MHz reaches OUT above 0 dB at the top setting (docs/failures.md, item 33).
 
 The drawn core on its own (`signoff run signoff/core.toml`, kind analog): zero DRC errors (KLayout deck and
-Magic), an LVS match, core_match -1.09 to +0.72 dB over 40 samples at ss_cold (limit +-1.5 dB) on the
+Magic), an LVS match, core_match -0.87 to +0.63 dB over 40 samples at ss_cold (limit +-1.5 dB) on the
 extracted core, and the planted layout fault (an M7 finger left open) caught by LVS. Layout:
 `docs/img/core_layout.png`, 82 x 60 um.
 
 Records outside CI, each on the same circuit: `make mismatch300` (docs/mismatch300.md: 300 samples at the top
-setting, no dead sample at ss_cold or ff_hot, none outside +-1.5 dB at either, worst -1.47 dB
+setting, no dead sample at ss_cold or ff_hot, none outside +-1.5 dB at either, worst -1.33 dB
 at ff_hot, sigma 0.38 dB) and `make crossings`
 (docs/crossings.md: the eight crossings of process, 1.62 V, temperature and R, on the schematic core: THD
-misses at two, -31.4 and -30.8 dB with low R at 85 C, and the delay spread at two, 4.09 and 4.05 ns with low R at
-85 C, signoff/pending; every other figure there within its row). What is not met stands in
+misses at two, -31.4 and -30.8 dB with low R at 85 C, signoff/pending; the transistors' delay spread at most
+3.95 ns and overshoot at most 9.3 %, both thin; every other figure there within its row). What is not met stands in
 `signoff/pending`, each with its figure and reason; CI prints it. Only **SIGNOFF PASS** is signed off;
 SIGNOFF OPEN means that every failing item is on that list.
 

@@ -1,6 +1,6 @@
 # Runs at the crossings outside the locked corners
 
-Made by `make crossings` (tools/crossings.py) on commit 37e643c, on the **schematic** (the leaf netlists that `make` writes, with the estimated wire loads of netlist/dahtia.spice; no layout), one plain ngspice run per bench and setting with the kit's models of the crossing. A figure in bold misses a row of signoff/dahtia.toml that holds at every corner (named). Worst value of each run: the smallest headroom, the larger of the two delay spreads (rising and falling).
+Made by `make crossings` (tools/crossings.py) on commit 65bd63f, on the **schematic** (the leaf netlists that `make` writes, with the estimated wire loads of netlist/dahtia.spice; no layout), one plain ngspice run per bench and setting with the kit's models of the crossing. A figure in bold misses a row of signoff/dahtia.toml that holds at every corner (named). Worst value of each run: the smallest headroom, the larger of the two delay spreads (rising and falling).
 
 | crossing | fets | R and C | temp | vdd |
 |---|---|---|---|---|
@@ -17,53 +17,53 @@ Made by `make crossings` (tools/crossings.py) on commit 37e643c, on the **schema
 
 | crossing | tz_dbohm hs=1 v=1.0 | bw_mhz hs=1 v=1.0 | peaking_db hs=1 v=1.0 | tz_dbohm hs=1 v=0.1 | bw_mhz hs=1 v=0.1 | peaking_db hs=1 v=0.1 | tz_dbohm hs=0 v=1.0 | bw_mhz hs=0 v=1.0 | peaking_db hs=0 v=1.0 | tz_dbohm hs=0 v=0.1 | bw_mhz hs=0 v=0.1 | peaking_db hs=0 v=0.1 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_highR_hot_lowV | 97.84 | 15.09 | 0.4485 | 77.83 | 16.39 | 0.00092 | 83.86 | 15.12 | 0.4488 | 63.85 | 16.45 | 0.00091 |
-| ss_lowR_hot_lowV | 97.33 | 12.84 | 0.4481 | 77.22 | 13.02 | 0.00155 | 83.35 | 12.86 | 0.4484 | 63.25 | 13.04 | 0.00155 |
-| fs_highR_hot_lowV | 97.25 | 15.41 | 0.4577 | 77.85 | 17.03 | 0.00214 | 83.27 | 15.47 | 0.458 | 63.87 | 17.11 | 0.00214 |
-| fs_lowR_hot_lowV | 96.34 | 13.29 | 0.4544 | 77.25 | 13.71 | 0.00217 | 82.35 | 13.33 | 0.4548 | 63.27 | 13.75 | 0.00218 |
-| sf_highR_hot_lowV | 97.96 | 15.56 | 0.5248 | 77.98 | 16.43 | 8e-05 | 83.98 | 15.61 | 0.5252 | 64 | 16.49 | 7e-05 |
-| sf_lowR_hot_lowV | 97.63 | 13.34 | 0.5305 | 77.53 | 13.26 | 0.00094 | 83.66 | 13.36 | 0.5309 | 63.56 | 13.28 | 0.00093 |
-| ff_highR_cold_lowV | 98.08 | 20.01 | 0.5224 | 78.55 | 21.2 | 0.02955 | 84.1 | 20.05 | 0.5227 | 64.57 | 21.25 | 0.02916 |
-| ff_lowR_cold_lowV | 98.14 | 17.89 | 0.5402 | 78.27 | 17.99 | 0.1246 | 84.16 | 17.91 | 0.5406 | 64.29 | 18.01 | 0.1243 |
+| ss_highR_hot_lowV | 97.84 | 14.88 | 0.447 | 77.83 | 16.66 | 0.00092 | 83.86 | 14.91 | 0.4473 | 63.85 | 16.72 | 0.00091 |
+| ss_lowR_hot_lowV | 97.33 | 12.66 | 0.4461 | 77.22 | 13.05 | 0.00155 | 83.35 | 12.67 | 0.4464 | 63.25 | 13.07 | 0.00155 |
+| fs_highR_hot_lowV | 97.25 | 15.21 | 0.4563 | 77.85 | 17.37 | 0.00214 | 83.27 | 15.26 | 0.4567 | 63.87 | 17.45 | 0.00214 |
+| fs_lowR_hot_lowV | 96.34 | 13.11 | 0.4526 | 77.25 | 13.79 | 0.00217 | 82.35 | 13.14 | 0.453 | 63.27 | 13.84 | 0.00218 |
+| sf_highR_hot_lowV | 97.96 | 15.35 | 0.5233 | 77.98 | 16.68 | 8e-05 | 83.98 | 15.39 | 0.5236 | 64 | 16.75 | 7e-05 |
+| sf_lowR_hot_lowV | 97.63 | 13.15 | 0.5284 | 77.53 | 13.28 | 0.00094 | 83.66 | 13.17 | 0.5287 | 63.56 | 13.3 | 0.00093 |
+| ff_highR_cold_lowV | 98.08 | 19.77 | 0.5215 | 78.55 | 21.5 | 0.01799 | 84.1 | 19.81 | 0.5218 | 64.57 | 21.55 | 0.01761 |
+| ff_lowR_cold_lowV | 98.14 | 17.67 | 0.5389 | 78.27 | 18.04 | 0.1138 | 84.16 | 17.69 | 0.5392 | 64.29 | 18.07 | 0.1135 |
 
 ## bwspread
 
 | crossing | bw_ratio hs=1 | bw_min_mhz hs=1 | bw_ratio hs=0 | bw_min_mhz hs=0 |
 |---|---|---|---|---|
-| ss_highR_hot_lowV | 1.086 | 15.09 | 1.087 | 15.12 |
-| ss_lowR_hot_lowV | 1.015 | 12.82 | 1.016 | 12.83 |
-| fs_highR_hot_lowV | 1.105 | 15.41 | 1.106 | 15.47 |
-| fs_lowR_hot_lowV | 1.033 | 13.27 | 1.033 | 13.31 |
-| sf_highR_hot_lowV | 1.056 | 15.56 | 1.057 | 15.61 |
-| sf_lowR_hot_lowV | 1.007 | 13.26 | 1.007 | 13.28 |
-| ff_highR_cold_lowV | 1.059 | 20.01 | 1.06 | 20.05 |
-| ff_lowR_cold_lowV | 1.008 | 17.85 | 1.008 | 17.87 |
+| ss_highR_hot_lowV | 1.12 | 14.88 | 1.122 | 14.91 |
+| ss_lowR_hot_lowV | 1.033 | 12.64 | 1.033 | 12.66 |
+| fs_highR_hot_lowV | 1.142 | 15.21 | 1.144 | 15.26 |
+| fs_lowR_hot_lowV | 1.053 | 13.1 | 1.054 | 13.13 |
+| sf_highR_hot_lowV | 1.087 | 15.35 | 1.088 | 15.39 |
+| sf_lowR_hot_lowV | 1.012 | 13.12 | 1.012 | 13.14 |
+| ff_highR_cold_lowV | 1.087 | 19.77 | 1.088 | 19.81 |
+| ff_lowR_cold_lowV | 1.022 | 17.65 | 1.022 | 17.67 |
 
 ## thd
 
 | crossing | thd_db hs=1 v=1.0 | out_pp_mv hs=1 v=1.0 |
 |---|---|---|
 | ss_highR_hot_lowV | -38.5 | 304.9 |
-| ss_lowR_hot_lowV | -31.42 **(misses thd)** | 291.9 |
-| fs_highR_hot_lowV | -35.97 | 307.8 |
+| ss_lowR_hot_lowV | -31.42 **(misses thd)** | 291.8 |
+| fs_highR_hot_lowV | -35.98 | 307.7 |
 | fs_lowR_hot_lowV | -30.8 **(misses thd)** | 300.8 |
 | sf_highR_hot_lowV | -40.04 | 308.9 |
-| sf_lowR_hot_lowV | -37.01 | 304.8 |
-| ff_highR_cold_lowV | -41.94 | 312.3 |
-| ff_lowR_cold_lowV | -40.95 | 310.2 |
+| sf_lowR_hot_lowV | -37.01 | 304.7 |
+| ff_highR_cold_lowV | -41.95 | 312.3 |
+| ff_lowR_cold_lowV | -40.96 | 310.2 |
 
 ## step
 
 | crossing | overshoot_pct hs=1 v=0.1 | delay50_ns hs=1 v=0.1 | step_mv hs=1 v=0.1 | overshoot_pct hs=0 v=0.1 | delay50_ns hs=0 v=0.1 | step_mv hs=0 v=0.1 |
 |---|---|---|---|---|---|---|
-| ss_highR_hot_lowV | 3.867 | 20.28 | 86.67 | 6.305 | 17.98 | 86.6 |
-| ss_lowR_hot_lowV | 5.597 | 22.63 | 61.36 | 7.933 | 19.12 | 61.42 |
-| fs_highR_hot_lowV | 5.137 | 19.87 | 86.32 | 8.215 | 17.62 | 86.26 |
-| fs_lowR_hot_lowV | 5.617 | 21.68 | 63.44 | 8.239 | 18.38 | 63.49 |
-| sf_highR_hot_lowV | 2.395 | 19.94 | 90.46 | 4.128 | 17.59 | 90.38 |
-| sf_lowR_hot_lowV | 2.881 | 22 | 73.71 | 3.55 | 18.74 | 73.77 |
-| ff_highR_cold_lowV | 4.018 | 15.81 | 93.74 | 6.805 | 13.93 | 93.7 |
-| ff_lowR_cold_lowV | 2.755 | 16.78 | 92.76 | 0.6541 | 14.72 | 92.78 |
+| ss_highR_hot_lowV | 4.475 | 20.15 | 86.68 | 7.207 | 17.87 | 86.61 |
+| ss_lowR_hot_lowV | 6.46 | 22.46 | 61.37 | 9.022 | 18.96 | 61.42 |
+| fs_highR_hot_lowV | 5.88 | 19.74 | 86.33 | 9.249 | 17.51 | 86.27 |
+| fs_lowR_hot_lowV | 6.481 | 21.51 | 63.45 | 9.341 | 18.23 | 63.49 |
+| sf_highR_hot_lowV | 2.74 | 19.81 | 90.48 | 4.8 | 17.48 | 90.39 |
+| sf_lowR_hot_lowV | 3 | 21.86 | 73.72 | 4.204 | 18.61 | 73.78 |
+| ff_highR_cold_lowV | 4.249 | 15.73 | 93.74 | 7.282 | 13.86 | 93.7 |
+| ff_lowR_cold_lowV | 2.63 | 16.71 | 92.76 | 0.6179 | 14.66 | 92.78 |
 
 ## headroom
 
@@ -93,11 +93,11 @@ Devices under 50 mV of headroom (|VDS| - |VDSAT|, the least over the four settin
 
 | crossing | delay_spread_ns |
 |---|---|
-| ss_highR_hot_lowV | 3.166 |
-| ss_lowR_hot_lowV | 4.089 **(misses delay_spread_tr)** |
-| fs_highR_hot_lowV | 3.026 |
-| fs_lowR_hot_lowV | 3.777 |
-| sf_highR_hot_lowV | 3.048 |
-| sf_lowR_hot_lowV | 4.045 **(misses delay_spread_tr)** |
-| ff_highR_cold_lowV | 2.371 |
-| ff_lowR_cold_lowV | 2.685 |
+| ss_highR_hot_lowV | 3.054 |
+| ss_lowR_hot_lowV | 3.949 |
+| fs_highR_hot_lowV | 2.921 |
+| fs_lowR_hot_lowV | 3.644 |
+| sf_highR_hot_lowV | 2.954 |
+| sf_lowR_hot_lowV | 3.925 |
+| ff_highR_cold_lowV | 2.308 |
+| ff_lowR_cold_lowV | 2.627 |

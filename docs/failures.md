@@ -354,4 +354,33 @@ VC1, and 4 pA/rtHz needs about a third of the input noise power removed, most of
    bandwidth 16.5 MHz worst at tt (18.2 before), 13.2 at ff_hot, every row but loop_alive met; but at
    the crossings (`make crossings` on 37e643c) the transistors' delay spread rose to 4.09 ns at ss/low R/85 C
    and 4.05 at sf/low R/85 C (3.72 and 3.78 before; limit 4): kept, as the yield target outweighs 0.1 ns
-   at two crossings, and listed in signoff/pending (crossings).
+   at two crossings, and listed in signoff/pending (crossings); item 40 brought them back within 4 ns.
+
+## The delay spread at the low-R crossings
+
+40. **The transistors' delay spread 4.09 ns at ss/low R/85 C and 4.05 ns at sf/low R/85 C, 1.62 V**
+   (`make crossings` on 37e643c, schematic; limit 4 ns, the row delay_spread_tr). The twenty delays at
+   ss/low R: every hs=1 setting lags the hs=0 setting at the same vctrl by 1.1 to 2.1 ns, and the hs=1,
+   vctrl = 0.1 falling step lags the other hs=1 settings by a further 1.6 ns (22.71 ns, against 18.62 ns at
+   hs=0, vctrl = 0.2). An ac run at that crossing gives both ranges the same group delay (27.4 ns at 1 MHz,
+   within 0.01 ns), so the range offset is large-signal: at hs=0 the step that moves OUT by 100 mV is five
+   times the hs=1 step at the same vctrl, and it takes the first conveyor's X current from its 10 uA up to
+   eightfold, raising gm_X and the input pole with it. The extra delay at the hs=1 bottom is the core's
+   input range (items 26 and 32): the 100 mV step reaches 61 mV there, and the falling step first leaves
+   the overload. Three attempts, in scratch runs of the schematic (the delay bench at ss/low R, the step
+   bench at vctrl = 0.1 at the two fs crossings):
+   - attempt 1: the core's follower sources M9, M9r and M18 at 32.8/2 on a local gate line (an 8.2/2
+     diode on a 1.76/4 sink from IBIAS), to lift G's ceiling at 1.62 V: the bottom step reached 64.9 mV
+     (61.4), but every delay rose by about 2 ns with the fourfold drain on G, and the spread by 0.9 ns
+     (4.98 ns). Not taken;
+   - attempt 2: the neutralizer's node NP made faster, with Cx at 5.2 x 5.2: Mpd, Mpo and Mpt at L = 0.5
+     (the same W/L) gave 4.33 ns (the rising steps; hs=0, vctrl = 0.1 came 1 ns earlier) and 10.6 %
+     overshoot at fs/low R; Msk at twice its current (1.68/4) cut that overshoot to 3.4 %, but every delay
+     rose by 0.3 ns and the spread to 4.29 ns. Not taken;
+   - attempt 3: Cx alone, trading the two rows: 4.8 x 4.8 gave 4.09 ns and 8.2 % overshoot at fs/low R,
+     5.0 x 5.0 3.95 ns and 9.3 %, 5.2 x 5.2 3.81 ns and 10.5 %.
+   Fix: Cx at 5.0 x 5.0 (53 fF; cells/core.sch, layout/core.tcl). `make crossings` on 65bd63f: the delay
+   spread 3.95 ns at ss/low R and 3.93 ns at sf/low R, at most 3.64 ns elsewhere; overshoot at most 9.3 %
+   (fs/low R); THD as before (two misses, item 31). Both margins are thin (0.05 ns and 0.7 %). The whole
+   run on 65bd63f (extracted core): every row but loop_alive met, overshoot 5.5 %, the transistors' delay
+   spread 3.58 ns worst (ff_hot), bandwidth 16.3 MHz worst at tt.
