@@ -254,7 +254,20 @@ sweeps of the photocurrent to read each stage's static transfer.
    capacitance doubles, and the core's -32.0 dB stays). Attempt 3: the replica's X and Z devices at 27/3
    (less of its Z copy's output conductance at node R): -32.2 and -31.2 dB, no gain. The rest lies in the
    drawn core (cells/core.sch, layout/core.tcl), not in the output path. After items 34 and 35 (the pair
-   at 2.54/2.2, the neutralizer): -31.4 and -30.8 dB (`make crossings` on b7e34cc and on 37e643c).
+   at 2.54/2.2, the neutralizer): -31.4 and -30.8 dB (`make crossings` on b7e34cc and on 37e643c) and 65bd63f).
+   Diagnosis on 65bd63f (scratch runs of the thd bench at fs/low R and ss/low R, 85 C, 1.62 V): with M9
+   replaced by an ideal source of its own 8.69 uA, -40.4 and -40.6 dB, M7's second harmonic falls from
+   124 to 24 nA and its fundamental rises 6.6 %. G idles at 1.11 V and, with the sine's mean current,
+   swings 148 mV pp up to 1.26 V, 36 mV from M9's knee (VDSAT 0.327 V on slow PMOS at 85 C); M9's current
+   then moves 140 nA at 1 MHz and 22 nA at 2 MHz. That error enters the core twice: as input current, and
+   through M8 (gm8 133 uS) as a move of M6's drain, which the loop answers by moving VGT (VGT - VDS6)/VDS6,
+   about 3 times as far, and M7 turns into current: 2.3 times M9's error again, about 94 nA at 2 MHz
+   together. M9's gate on a clean copy of PB changed nothing (-30.8 and -31.4 dB). Attempts 4 and 5, not
+   taken: M9, M9r and M18 at 16.4/4 on PB: -29.3 and -31.1 dB (M9's 2 MHz current unchanged; the L = 4
+   device leaves the bias line's ratio, 7.7 uA), and the delay spread at ss/low R 4.24 ns; at 16.4/2 on
+   a local line (a 4.1/2 diode on a 1.76/4 sink from IBIAS): -32.1 and -31.0 dB, and 4.85 ns (the wider
+   drains on G). What is left is M9's knee at 1.62 V and 85 C (a cascode has no room under G's 1.26 V
+   peak) or less swing at G (a wider pair, which M7's triode margin at ff/0 C, 21 mV, does not allow).
 32. **The 100 mV step reaches 64 to 66 mV at low R and 85 C** (89 to 93 mV at high R, 95 to 96 mV at
    ff/0 C). Not the output stage: in a DC sweep at ss/low R/85 C, hs=1, vctrl=0.1, with 14 uA of the
    16 uA step, M2 keeps 77 to 143 mV from triode, while the core's follower source M9 is 121 mV into

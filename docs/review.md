@@ -22,7 +22,7 @@ same commit.
 | 4 | the range-bottom step is large-signal | CCI1's X device of 5 units with a 3.2 pF Miller cap; follower pull-up 8 uA; stab reads every loop again at the DC current of the 100 mV step | `benches/step.sp` at every corner (the step sized from each setting's TZ: ~67 uA at hs=0, vctrl=0.1); `benches/stab.sp` (NAME_step loops); `make crossings` (step) | gone: overshoot met everywhere, every stepped-current margin >= 60 deg, whole run |
 | 5 | photodiode bias had no systematic term; the input range was wrong | CCI1 holds IN with DC loop gain, a 2 mV-sigma pair, Z from its own legs; VREF drives a gate only | `benches/mismatch.sp` (40 samples, dark and full scale); `benches/range.sp` (input range per setting and corner, docs/datasheet.md) | gone: worst 25.1 mV (limit 50), whole run; input range 4.7 to 6.1 uA at the top of hs=1, 98 to 120 uA at the bottom of hs=0 |
 | 6 | the transimpedance law was off-centre | R set so that the top sits at 96.8 dBOhm at tt | `benches/ac.sp` at every corner, `benches/func.sp` (overlap_80_db) | gone: both TZ limits hold at every corner with 2.1 dB or more; overlap 2.60 dB at tt, 2.40 dB worst, whole run |
-| 7 | the second conveyor's fixed IQ against a replica copy of a dark current of 20 to 45 uA: mismatch can leave the main conveyor with no current (one dead sample of 300 at ss_cold) | the second conveyor rebuilt (cells/cci2, cells/cci2r): the replica copies M16's whole current, and a fixed 6 uA keeps its diode's standing current | the 300-sample mismatch target (`make mismatch300`: the mismatch bench at ss_cold and ff_hot, 300 samples, recorded in docs/mismatch300.md, dead samples named) | gone: `make mismatch300` (docs/mismatch300.md) on 65bd63f, 300 samples at the top setting: no dead sample and none outside +-1.5 dB at ss_cold or ff_hot (first cut: one dead at ss_cold, 13 outside at ff_hot; worst now -1.33 dB at ff_hot), after the first conveyor's X-to-Z units were doubled in area (docs/failures.md, item 39; on 37e643c, before item 40's Cx, the worst was -1.47 dB: the drawn core's devices are numbered anew with each layout change, so the same seeds draw other samples); the 40-sample mismatch_tz row -1.08 to +1.12 dB, whole run |
+| 7 | the second conveyor's fixed IQ against a replica copy of a dark current of 20 to 45 uA: mismatch can leave the main conveyor with no current (one dead sample of 300 at ss_cold) | the second conveyor rebuilt (cells/cci2, cells/cci2r): the replica copies M16's whole current, and a fixed 6 uA keeps its diode's standing current | the 300-sample mismatch target (`make mismatch300`: the mismatch bench at ss_cold and ff_hot, 300 samples, recorded in docs/mismatch300.md, dead samples named) | gone: `make mismatch300` (docs/mismatch300.md) on 20d14eb (the circuit of 65bd63f), 300 samples at the top setting: no dead sample and none outside +-1.5 dB at ss_cold or ff_hot (first cut: one dead at ss_cold, 13 outside at ff_hot; worst now -1.33 dB at ff_hot), after the first conveyor's X-to-Z units were doubled in area (docs/failures.md, item 39; on 37e643c, before item 40's Cx, the worst was -1.47 dB: the drawn core's devices are numbered anew with each layout change, so the same seeds draw other samples); the 40-sample mismatch_tz row -1.08 to +1.12 dB, whole run |
 | 8 | bandwidth and delay move with gain (CCI2's X impedance against M7's drain conductance); no wire load on the loop nets | the second conveyor rebuilt: a regulated common gate carries M7's current and a fast pair holds D7; the triode pair at 2.54/2.2 and a neutralizer (Cx, a diode and its copies into D7 and D16) against M7's gate-drain capacitance (cells/core); wire loads on every loop and bias net in netlist/dahtia.spice | `benches/bwspread.sp` (the bw_ratio row: largest over smallest bandwidth across VCTRL), the delay spread bench `benches/delay.sp` with scripts/delay.py (the delay_spread_tr row: the transistors' 50 % delay spread, rising and falling), ac at the crossings (`make crossings`) | gone: the whole run, with the wire loads: 13.0 to 20.6 MHz over every setting and corner (tt 16.3 to 17.9), bw_ratio at most 1.12 (first cut 2.4); the transistors' delay spread at most 3.58 ns (ff_hot; tt 2.67, ss_cold 2.43; first cut 15.8), after the triode pair at 2.54/2.2 and the core's gate-drain neutralizer (docs/failures.md, items 34, 35 and 40); at the eight crossings (`make crossings` on 65bd63f) at most 3.95 ns (ss, low R, 85 C; thin: 4.09 and 4.05 ns at ss and sf with low R before Cx went to 5.0 x 5.0, item 40), 12.7 MHz or more and max/min at most 1.14 |
 | 9 | the signal stack runs out of headroom at 1.62 V and 85 C | the triode pair at VGT 0.40 V at ss_cold (cells/core) and the rebuilt second conveyor's current path; the rest being reworked | the headroom bench (`benches/headroom.py`: the headroom row, the smallest VDS - VDSAT of the named sources and cascodes, >= 50 mV; the m7_triode row), THD at the crossings (`make crossings`) | gone at the corners: every named source and cascode 76 mV or more from triode, M7 41 mV inside triode at ss_cold, THD -41.1 dB at ss_cold, whole run; at the eight crossings (`make crossings`, docs/crossings.md, on 65bd63f) every source and cascode 63.9 mV or more from triode and M7 in triode, but THD misses at ss and fs with low R at 85 C (-31.4 and -30.8 dB against -34), which lies in the core's gate drive (docs/failures.md, items 27 and 31; signoff/pending, crossings) |
 | 10 | the second conveyor's offset far above its budget, and at VC2 = 30 mV it sets the gain | the rebuilt second conveyor: a slow precise pair trims the fast pair's offset | the bottom-setting mismatch row (mismatch_tz_bottom: the mismatch bench at vctrl = 0.1 in both ranges, 40 samples at ss_cold) and the d7_offset row (sigma of V(D7) - V(VC2) <= 1 mV) | gone: d7_offset 0.76 mV sigma (first cut 4.1) and mismatch_tz_bottom -0.93 to +1.18 dB (first cut 10 of 40 outside), 40 samples at ss_cold, whole run |
