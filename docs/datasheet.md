@@ -9,7 +9,7 @@ Variable-transimpedance photoreceiver front end, SKY130 (sky130A, 1.8 V devices)
 | [range] | `signoff sim signoff/dahtia.toml range -j 2 --corner tt,ss_cold,ff_hot --out build/datasheet/range` | transistors: the core extracted from its layout (capacitance only) with the other 8 leaves (bias, cci1, cci2, cci2r, ctrl, cvc, fvf, range_drv) as schematics |
 | [range_hot] | `signoff sim signoff/dahtia.toml range -j 2 --corner ss_cold,ff_hot --at vdd=1.62 --at temp=85 --out build/datasheet/range_hot` | transistors: the core extracted from its layout (capacitance only) with the other 8 leaves (bias, cci1, cci2, cci2r, ctrl, cvc, fvf, range_drv) as schematics |
 
-Commit 77feeb8 (the work tree when this page was made). Corners: tt = tt, 1.8 V, 27 C; ss_cold = ss, 1.62 V, 0 C, high R and C; ff_hot = ff, 1.98 V, 85 C, low R and C.
+Commit a3eba88 (the work tree when this page was made). Corners: tt = tt, 1.8 V, 27 C; ss_cold = ss, 1.62 V, 0 C, high R and C; ff_hot = ff, 1.98 V, 85 C, low R and C.
 
 Nothing on this page comes from the Verilog-A model except the model's agreement (its own section).
 
@@ -37,40 +37,40 @@ k_r = 1 (RANGE high, hs=1) or 1/5 (RANGE low, hs=0); IB1 a copy of IBIAS; R and 
 
 | corner | range | VCTRL (V) | TZ (dBOhm) | from the law (dB) | full scale (uA) | -3 dB bandwidth (MHz) | peaking (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | hs=1 | 0.1 | 78.13 | +0.09 | 37.2 | 17.65 | 0.00 |
-| tt | hs=1 | 0.2 | 84.12 | +0.06 | 18.7 | 17.12 | 0.26 |
-| tt | hs=1 | 0.4 | 90.12 | +0.04 | 9.36 | 16.69 | 0.39 |
-| tt | hs=1 | 0.7 | 94.96 | +0.02 | 5.36 | 16.53 | 0.45 |
-| tt | hs=1 | 1.0 | 98.04 | +0.00 | 3.76 | 16.48 | 0.47 |
-| tt | hs=0 | 0.1 | 64.15 | +0.09 | 186 | 17.67 | 0.00 |
-| tt | hs=0 | 0.2 | 70.14 | +0.06 | 93.4 | 17.14 | 0.26 |
-| tt | hs=0 | 0.4 | 76.14 | +0.04 | 46.8 | 16.70 | 0.39 |
-| tt | hs=0 | 0.7 | 80.98 | +0.03 | 26.8 | 16.54 | 0.45 |
-| tt | hs=0 | 1.0 | 84.06 | +0.00 | 18.8 | 16.50 | 0.47 |
-| ss_cold | hs=1 | 0.1 | 78.27 | +0.21 | 36.6 | 20.37 | 0.00 |
-| ss_cold | hs=1 | 0.2 | 84.26 | +0.17 | 18.4 | 19.66 | 0.23 |
-| ss_cold | hs=1 | 0.4 | 90.25 | +0.14 | 9.22 | 19.03 | 0.34 |
-| ss_cold | hs=1 | 0.7 | 95.08 | +0.12 | 5.28 | 18.79 | 0.39 |
-| ss_cold | hs=1 | 1.0 | 98.06 | +0.00 | 3.75 | 18.66 | 0.42 |
-| ss_cold | hs=0 | 0.1 | 64.30 | +0.21 | 183 | 20.37 | 0.00 |
-| ss_cold | hs=0 | 0.2 | 70.28 | +0.17 | 91.9 | 19.66 | 0.23 |
-| ss_cold | hs=0 | 0.4 | 76.27 | +0.15 | 46.1 | 19.03 | 0.34 |
-| ss_cold | hs=0 | 0.7 | 81.10 | +0.12 | 26.4 | 18.78 | 0.39 |
-| ss_cold | hs=0 | 1.0 | 84.09 | +0.00 | 18.7 | 18.65 | 0.42 |
-| ff_hot | hs=1 | 0.1 | 77.65 | +0.39 | 39.3 | 13.73 | 0.00 |
-| ff_hot | hs=1 | 0.2 | 83.63 | +0.35 | 19.8 | 13.49 | 0.26 |
-| ff_hot | hs=1 | 0.4 | 89.60 | +0.30 | 9.94 | 13.24 | 0.42 |
-| ff_hot | hs=1 | 0.7 | 94.33 | +0.17 | 5.76 | 13.16 | 0.49 |
-| ff_hot | hs=1 | 1.0 | 97.26 | +0.00 | 4.11 | 13.17 | 0.51 |
-| ff_hot | hs=0 | 0.1 | 63.67 | +0.39 | 197 | 13.77 | 0.00 |
-| ff_hot | hs=0 | 0.2 | 69.65 | +0.35 | 98.8 | 13.52 | 0.26 |
-| ff_hot | hs=0 | 0.4 | 75.62 | +0.30 | 49.7 | 13.27 | 0.42 |
-| ff_hot | hs=0 | 0.7 | 80.35 | +0.17 | 28.8 | 13.19 | 0.49 |
-| ff_hot | hs=0 | 1.0 | 83.28 | +0.00 | 20.6 | 13.19 | 0.51 |
+| tt | hs=1 | 0.1 | 78.13 | +0.09 | 37.2 | 17.83 | 0.00 |
+| tt | hs=1 | 0.2 | 84.12 | +0.06 | 18.7 | 17.06 | 0.26 |
+| tt | hs=1 | 0.4 | 90.12 | +0.04 | 9.36 | 16.52 | 0.39 |
+| tt | hs=1 | 0.7 | 94.96 | +0.02 | 5.36 | 16.32 | 0.44 |
+| tt | hs=1 | 1.0 | 98.04 | +0.00 | 3.76 | 16.26 | 0.47 |
+| tt | hs=0 | 0.1 | 64.15 | +0.09 | 186 | 17.86 | 0.00 |
+| tt | hs=0 | 0.2 | 70.14 | +0.06 | 93.4 | 17.08 | 0.26 |
+| tt | hs=0 | 0.4 | 76.14 | +0.04 | 46.8 | 16.54 | 0.39 |
+| tt | hs=0 | 0.7 | 80.98 | +0.03 | 26.8 | 16.34 | 0.44 |
+| tt | hs=0 | 1.0 | 84.06 | +0.00 | 18.8 | 16.27 | 0.47 |
+| ss_cold | hs=1 | 0.1 | 78.27 | +0.21 | 36.6 | 20.63 | 0.00 |
+| ss_cold | hs=1 | 0.2 | 84.26 | +0.17 | 18.4 | 19.62 | 0.23 |
+| ss_cold | hs=1 | 0.4 | 90.25 | +0.14 | 9.22 | 18.86 | 0.34 |
+| ss_cold | hs=1 | 0.7 | 95.08 | +0.12 | 5.28 | 18.56 | 0.39 |
+| ss_cold | hs=1 | 1.0 | 98.06 | +0.00 | 3.75 | 18.40 | 0.41 |
+| ss_cold | hs=0 | 0.1 | 64.30 | +0.21 | 183 | 20.64 | 0.00 |
+| ss_cold | hs=0 | 0.2 | 70.28 | +0.17 | 91.9 | 19.62 | 0.23 |
+| ss_cold | hs=0 | 0.4 | 76.27 | +0.15 | 46.1 | 18.86 | 0.34 |
+| ss_cold | hs=0 | 0.7 | 81.10 | +0.12 | 26.4 | 18.56 | 0.39 |
+| ss_cold | hs=0 | 1.0 | 84.09 | +0.00 | 18.7 | 18.40 | 0.42 |
+| ff_hot | hs=1 | 0.1 | 77.65 | +0.39 | 39.3 | 13.83 | 0.00 |
+| ff_hot | hs=1 | 0.2 | 83.63 | +0.35 | 19.8 | 13.42 | 0.25 |
+| ff_hot | hs=1 | 0.4 | 89.60 | +0.30 | 9.94 | 13.10 | 0.42 |
+| ff_hot | hs=1 | 0.7 | 94.33 | +0.17 | 5.76 | 12.99 | 0.48 |
+| ff_hot | hs=1 | 1.0 | 97.26 | +0.00 | 4.11 | 12.98 | 0.51 |
+| ff_hot | hs=0 | 0.1 | 63.67 | +0.39 | 197 | 13.86 | 0.00 |
+| ff_hot | hs=0 | 0.2 | 69.65 | +0.35 | 98.8 | 13.45 | 0.25 |
+| ff_hot | hs=0 | 0.4 | 75.62 | +0.30 | 49.7 | 13.13 | 0.42 |
+| ff_hot | hs=0 | 0.7 | 80.35 | +0.17 | 28.8 | 13.01 | 0.48 |
+| ff_hot | hs=0 | 1.0 | 83.28 | +0.00 | 20.6 | 13.01 | 0.51 |
 
 Range step, TZ(hs=1) - TZ(hs=0) at one VCTRL (law: 13.98 dB): tt 13.98 to 13.98 dB; ss_cold 13.98 to 13.98 dB; ff_hot 13.98 to 13.98 dB.
 
-Bandwidth over VCTRL, largest over smallest in one range: tt hs=1 1.07; tt hs=0 1.07; ss_cold hs=1 1.09; ss_cold hs=0 1.09; ff_hot hs=1 1.04; ff_hot hs=0 1.04.
+Bandwidth over VCTRL, largest over smallest in one range: tt hs=1 1.10; tt hs=0 1.10; ss_cold hs=1 1.12; ss_cold hs=0 1.12; ff_hot hs=1 1.07; ff_hot hs=0 1.07.
 
 ![transimpedance and bandwidth against VCTRL, every corner (solid tt, dashed ss_cold, dotted ff_hot; blue hs=1, orange hs=0); [W], transistors, core extracted, other leaves schematic](img/tz_bw.png)
 
@@ -88,38 +88,38 @@ A photocurrent step with 1 ns edges, up at 300 ns and back down at 1.5 us, sized
 
 | corner | range | VCTRL (V) | step (uA) | overshoot rise / fall (%) | 50% delay rise / fall | 1% settling rise / fall |
 |---|---|---|---|---|---|---|
-| tt | hs=1 | 0.1 | 12.4 | 0.08 / 1.52 | 18.0 / 17.5 | 33 / 403 |
-| tt | hs=1 | 0.2 | 6.23 | 2.00 / 2.93 | 17.3 / 17.0 | 424 / 571 |
-| tt | hs=1 | 0.4 | 3.12 | 3.49 / 3.90 | 17.0 / 16.9 | 547 / 600 |
-| tt | hs=1 | 0.7 | 1.79 | 4.32 / 4.45 | 16.9 / 16.9 | 591 / 614 |
-| tt | hs=1 | 1.0 | 1.25 | 4.78 / 4.76 | 16.8 / 16.8 | 610 / 621 |
-| tt | hs=0 | 0.1 | 62 | 0.66 / 0.34 | 15.9 / 15.2 | 406 / 28 |
-| tt | hs=0 | 0.2 | 31.1 | 1.24 / 1.31 | 15.3 / 14.8 | 35 / 409 |
-| tt | hs=0 | 0.4 | 15.6 | 2.31 / 2.47 | 15.6 / 15.0 | 421 / 502 |
-| tt | hs=0 | 0.7 | 8.93 | 3.21 / 3.39 | 15.9 / 15.4 | 511 / 546 |
-| tt | hs=0 | 1.0 | 6.27 | 3.83 / 3.91 | 16.0 / 15.5 | 552 / 568 |
-| ss_cold | hs=1 | 0.1 | 12.2 | 2.36 / 1.11 | 16.8 / 16.3 | 40 / 395 |
-| ss_cold | hs=1 | 0.2 | 6.12 | 2.12 / 2.26 | 16.1 / 15.9 | 437 / 559 |
-| ss_cold | hs=1 | 0.4 | 3.07 | 2.93 / 3.07 | 15.9 / 15.9 | 548 / 584 |
-| ss_cold | hs=1 | 0.7 | 1.76 | 3.60 / 3.56 | 15.7 / 15.8 | 590 / 597 |
-| ss_cold | hs=1 | 1.0 | 1.25 | 4.06 / 3.84 | 15.6 / 15.7 | 610 / 603 |
-| ss_cold | hs=0 | 0.1 | 61 | 4.57 / 2.24 | 14.9 / 14.2 | 312 / 32 |
-| ss_cold | hs=0 | 0.2 | 30.6 | 3.59 / 1.13 | 14.3 / 13.9 | 38 / 367 |
-| ss_cold | hs=0 | 0.4 | 15.4 | 3.23 / 2.01 | 14.6 / 14.2 | 409 / 477 |
-| ss_cold | hs=0 | 0.7 | 8.81 | 3.28 / 2.73 | 14.8 / 14.5 | 504 / 523 |
-| ss_cold | hs=0 | 1.0 | 6.25 | 3.52 / 3.16 | 14.9 / 14.6 | 546 / 544 |
-| ff_hot | hs=1 | 0.1 | 13.1 | 0.13 / 1.77 | 21.3 / 21.1 | 472 / 273 |
-| ff_hot | hs=1 | 0.2 | 6.59 | 1.97 / 3.53 | 20.4 / 20.2 | 365 / 564 |
-| ff_hot | hs=1 | 0.4 | 3.31 | 3.92 / 4.66 | 20.1 / 20.0 | 534 / 604 |
-| ff_hot | hs=1 | 0.7 | 1.92 | 4.91 / 5.25 | 20.0 / 19.8 | 581 / 618 |
-| ff_hot | hs=1 | 1.0 | 1.37 | 5.43 / 5.53 | 19.9 / 19.6 | 602 / 624 |
-| ff_hot | hs=0 | 0.1 | 65.6 | 0.14 / 0.06 | 18.7 / 18.2 | 642 / 67 |
-| ff_hot | hs=0 | 0.2 | 32.9 | 0.17 / 1.30 | 17.9 / 17.5 | 52 / 385 |
-| ff_hot | hs=0 | 0.4 | 16.6 | 1.90 / 2.84 | 18.3 / 17.6 | 407 / 509 |
-| ff_hot | hs=0 | 0.7 | 9.6 | 3.30 / 3.91 | 18.6 / 18.0 | 503 / 551 |
-| ff_hot | hs=0 | 1.0 | 6.86 | 4.11 / 4.46 | 18.8 / 18.1 | 542 / 571 |
+| tt | hs=1 | 0.1 | 12.4 | 0.08 / 1.35 | 17.9 / 17.4 | 32 / 380 |
+| tt | hs=1 | 0.2 | 6.23 | 1.82 / 2.83 | 17.2 / 17.0 | 424 / 572 |
+| tt | hs=1 | 0.4 | 3.12 | 3.41 / 3.84 | 17.1 / 17.0 | 547 / 600 |
+| tt | hs=1 | 0.7 | 1.79 | 4.28 / 4.42 | 17.0 / 16.9 | 591 / 615 |
+| tt | hs=1 | 1.0 | 1.25 | 4.75 / 4.74 | 16.8 / 16.8 | 610 / 621 |
+| tt | hs=0 | 0.1 | 62 | 1.04 / 0.32 | 15.8 / 15.1 | 417 / 28 |
+| tt | hs=0 | 0.2 | 31.1 | 1.00 / 1.28 | 15.3 / 14.8 | 32 / 408 |
+| tt | hs=0 | 0.4 | 15.6 | 2.04 / 2.44 | 15.6 / 15.0 | 421 / 503 |
+| tt | hs=0 | 0.7 | 8.93 | 3.05 / 3.36 | 15.9 / 15.4 | 511 / 546 |
+| tt | hs=0 | 1.0 | 6.27 | 3.75 / 3.89 | 16.0 / 15.6 | 551 / 568 |
+| ss_cold | hs=1 | 0.1 | 12.2 | 2.60 / 1.04 | 16.7 / 16.2 | 40 / 360 |
+| ss_cold | hs=1 | 0.2 | 6.12 | 1.93 / 2.20 | 16.1 / 15.9 | 437 / 560 |
+| ss_cold | hs=1 | 0.4 | 3.07 | 2.81 / 3.03 | 15.9 / 15.9 | 548 / 584 |
+| ss_cold | hs=1 | 0.7 | 1.76 | 3.57 / 3.54 | 15.8 / 15.9 | 590 / 598 |
+| ss_cold | hs=1 | 1.0 | 1.25 | 4.03 / 3.83 | 15.7 / 15.8 | 610 / 603 |
+| ss_cold | hs=0 | 0.1 | 61 | 5.06 / 2.42 | 14.8 / 14.2 | 324 / 32 |
+| ss_cold | hs=0 | 0.2 | 30.6 | 3.42 / 1.11 | 14.3 / 13.9 | 37 / 363 |
+| ss_cold | hs=0 | 0.4 | 15.4 | 2.92 / 1.98 | 14.6 / 14.2 | 410 / 477 |
+| ss_cold | hs=0 | 0.7 | 8.81 | 3.04 / 2.71 | 14.8 / 14.5 | 504 / 523 |
+| ss_cold | hs=0 | 1.0 | 6.25 | 3.37 / 3.15 | 14.9 / 14.7 | 546 / 544 |
+| ff_hot | hs=1 | 0.1 | 13.1 | 0.13 / 1.58 | 21.2 / 21.0 | 497 / 235 |
+| ff_hot | hs=1 | 0.2 | 6.59 | 1.84 / 3.41 | 20.4 / 20.2 | 360 / 564 |
+| ff_hot | hs=1 | 0.4 | 3.31 | 3.83 / 4.58 | 20.2 / 20.0 | 534 / 604 |
+| ff_hot | hs=1 | 0.7 | 1.92 | 4.86 / 5.21 | 20.1 / 19.9 | 581 / 618 |
+| ff_hot | hs=1 | 1.0 | 1.37 | 5.38 / 5.50 | 19.9 / 19.7 | 601 / 624 |
+| ff_hot | hs=0 | 0.1 | 65.6 | 0.14 / 0.05 | 18.6 / 18.1 | 647 / 108 |
+| ff_hot | hs=0 | 0.2 | 32.9 | 0.15 / 1.24 | 17.9 / 17.4 | 59 / 379 |
+| ff_hot | hs=0 | 0.4 | 16.6 | 1.85 / 2.78 | 18.3 / 17.7 | 407 / 509 |
+| ff_hot | hs=0 | 0.7 | 9.6 | 3.25 / 3.87 | 18.7 / 18.0 | 502 / 551 |
+| ff_hot | hs=0 | 1.0 | 6.86 | 4.06 / 4.43 | 18.9 / 18.2 | 542 / 571 |
 
-Spread of the 50% delay over all ten settings, rising and falling steps together: tt 3.2 ns; ss_cold 2.9 ns; ff_hot 3.8 ns. Longest 1% settling: tt 621 ns; ss_cold 610 ns; ff_hot 642 ns.
+Spread of the 50% delay over all ten settings, rising and falling steps together: tt 3.2 ns; ss_cold 2.8 ns; ff_hot 3.7 ns. Longest 1% settling: tt 621 ns; ss_cold 610 ns; ff_hot 647 ns.
 
 ![step response at tt, every setting: rising and falling steps normalised, and the error against the final level in % of the step with the 1% band; [W], transistors, core extracted, other leaves schematic](img/step_tt.png)
 
@@ -137,9 +137,9 @@ Input-referred current noise at 1 MHz: **5.50 pA/rtHz** (9.99 pW/rtHz optical at
 
 | corner | THD (dB) | OUT peak-to-peak (mV) |
 |---|---|---|
-| tt | -42.51 | 309.3 |
+| tt | -42.52 | 309.2 |
 | ss_cold | -41.14 | 306.9 |
-| ff_hot | -45.83 | 317.4 |
+| ff_hot | -45.87 | 317.4 |
 
 ## Supply rejection
 
@@ -149,18 +149,18 @@ Input-referred current noise at 1 MHz: **5.50 pA/rtHz** (9.99 pW/rtHz optical at
 
 | corner | range | VCTRL (V) | V(OUT)/V(VDD) 100 kHz (dB) | V(OUT)/V(VDD) 1 MHz (dB) | V(OUT)/V(VDD) 10 MHz (dB) | input-referred 100 kHz (nA/V) | input-referred 1 MHz (nA/V) | input-referred 10 MHz (nA/V) |
 |---|---|---|---|---|---|---|---|---|
-| tt | hs=1 | 1.0 | -24.10 | -3.99 | 14.63 | 781 | 7.52e+03 | 7.6e+04 |
-| tt | hs=1 | 0.1 | -25.41 | -23.42 | -7.40 | 6.81e+03 | 8.4e+03 | 6e+04 |
-| tt | hs=0 | 1.0 | -18.87 | -17.62 | 3.31 | 7.13e+03 | 7.82e+03 | 1.03e+05 |
-| tt | hs=0 | 0.1 | -26.40 | -23.37 | -14.77 | 3.04e+04 | 4.22e+04 | 1.28e+05 |
-| ss_cold | hs=1 | 1.0 | -21.13 | -4.27 | 15.01 | 1.09e+03 | 7.29e+03 | 7.68e+04 |
-| ss_cold | hs=1 | 0.1 | -23.63 | -23.02 | -6.52 | 8.25e+03 | 8.65e+03 | 6.33e+04 |
-| ss_cold | hs=0 | 1.0 | -16.81 | -15.30 | 4.05 | 9e+03 | 1.02e+04 | 1.09e+05 |
-| ss_cold | hs=0 | 0.1 | -24.37 | -21.40 | -13.30 | 3.79e+04 | 5.21e+04 | 1.45e+05 |
-| ff_hot | hs=1 | 1.0 | -27.27 | -4.87 | 13.09 | 594 | 7.39e+03 | 7.53e+04 |
-| ff_hot | hs=1 | 0.1 | -26.98 | -23.79 | -9.29 | 6.03e+03 | 8.56e+03 | 5.5e+04 |
-| ff_hot | hs=0 | 1.0 | -21.41 | -20.22 | 1.52 | 5.83e+03 | 6.31e+03 | 9.93e+04 |
-| ff_hot | hs=0 | 0.1 | -28.17 | -25.18 | -16.89 | 2.63e+04 | 3.65e+04 | 1.14e+05 |
+| tt | hs=1 | 1.0 | -24.13 | -3.96 | 14.63 | 778 | 7.54e+03 | 7.64e+04 |
+| tt | hs=1 | 0.1 | -25.41 | -23.47 | -7.41 | 6.81e+03 | 8.36e+03 | 5.99e+04 |
+| tt | hs=0 | 1.0 | -18.86 | -17.43 | 3.42 | 7.14e+03 | 7.99e+03 | 1.05e+05 |
+| tt | hs=0 | 0.1 | -26.40 | -23.37 | -14.78 | 3.04e+04 | 4.23e+04 | 1.28e+05 |
+| ss_cold | hs=1 | 1.0 | -21.15 | -4.23 | 15.02 | 1.09e+03 | 7.32e+03 | 7.72e+04 |
+| ss_cold | hs=1 | 0.1 | -23.63 | -23.06 | -6.53 | 8.25e+03 | 8.62e+03 | 6.31e+04 |
+| ss_cold | hs=0 | 1.0 | -16.80 | -15.16 | 4.17 | 9.01e+03 | 1.04e+04 | 1.11e+05 |
+| ss_cold | hs=0 | 0.1 | -24.37 | -21.39 | -13.31 | 3.79e+04 | 5.23e+04 | 1.45e+05 |
+| ff_hot | hs=1 | 1.0 | -27.32 | -4.85 | 13.06 | 590 | 7.41e+03 | 7.56e+04 |
+| ff_hot | hs=1 | 0.1 | -26.99 | -23.84 | -9.29 | 6.03e+03 | 8.53e+03 | 5.49e+04 |
+| ff_hot | hs=0 | 1.0 | -21.39 | -20.00 | 1.61 | 5.84e+03 | 6.48e+03 | 1.01e+05 |
+| ff_hot | hs=0 | 0.1 | -28.18 | -25.17 | -16.89 | 2.63e+04 | 3.66e+04 | 1.14e+05 |
 
 ![V(OUT)/V(VDD) against frequency at tt, the four extreme settings; [settings], transistors, core extracted, other leaves schematic](img/psrr_tt.png)
 
@@ -188,18 +188,18 @@ benches/tzbias.sp: the ac bench with IBIAS at 9, 10 and 11 uA. By the law TZ mov
 
 | corner | range | VCTRL (V) | TZ at 9 / 10 / 11 uA (dBOhm) | change at 9 / 11 uA (dB) | bandwidth at 9 / 10 / 11 uA (MHz) |
 |---|---|---|---|---|---|
-| tt | hs=1 | 1.0 | 98.93 / 98.04 / 97.23 | +0.89 / -0.81 | 14.7 / 16.5 / 18.3 |
-| tt | hs=1 | 0.1 | 79.05 / 78.13 / 77.29 | +0.92 / -0.84 | 15.5 / 17.7 / 19.8 |
-| tt | hs=0 | 1.0 | 84.95 / 84.06 / 83.25 | +0.89 / -0.81 | 14.7 / 16.5 / 18.3 |
-| tt | hs=0 | 0.1 | 65.07 / 64.15 / 63.31 | +0.92 / -0.84 | 15.5 / 17.7 / 19.8 |
-| ss_cold | hs=1 | 1.0 | 98.95 / 98.06 / 97.25 | +0.89 / -0.81 | 16.6 / 18.7 / 20.7 |
-| ss_cold | hs=1 | 0.1 | 79.21 / 78.27 / 77.42 | +0.94 / -0.86 | 17.9 / 20.4 / 22.8 |
-| ss_cold | hs=0 | 1.0 | 84.97 / 84.09 / 83.28 | +0.89 / -0.81 | 16.6 / 18.7 / 20.7 |
-| ss_cold | hs=0 | 0.1 | 65.24 / 64.30 / 63.44 | +0.94 / -0.86 | 17.9 / 20.4 / 22.8 |
-| ff_hot | hs=1 | 1.0 | 98.06 / 97.26 / 96.52 | +0.80 / -0.74 | 11.7 / 13.2 / 14.6 |
-| ff_hot | hs=1 | 0.1 | 78.54 / 77.65 / 76.83 | +0.89 / -0.81 | 12.1 / 13.7 / 15.4 |
-| ff_hot | hs=0 | 1.0 | 84.08 / 83.28 / 82.54 | +0.80 / -0.74 | 11.7 / 13.2 / 14.7 |
-| ff_hot | hs=0 | 0.1 | 64.56 / 63.67 / 62.86 | +0.89 / -0.81 | 12.1 / 13.8 / 15.5 |
+| tt | hs=1 | 1.0 | 98.93 / 98.04 / 97.23 | +0.89 / -0.81 | 14.5 / 16.3 / 18.1 |
+| tt | hs=1 | 0.1 | 79.05 / 78.13 / 77.29 | +0.92 / -0.84 | 15.6 / 17.8 / 20.1 |
+| tt | hs=0 | 1.0 | 84.95 / 84.06 / 83.25 | +0.89 / -0.81 | 14.5 / 16.3 / 18.1 |
+| tt | hs=0 | 0.1 | 65.07 / 64.15 / 63.31 | +0.92 / -0.84 | 15.6 / 17.9 / 20.1 |
+| ss_cold | hs=1 | 1.0 | 98.95 / 98.06 / 97.25 | +0.89 / -0.81 | 16.4 / 18.4 / 20.4 |
+| ss_cold | hs=1 | 0.1 | 79.21 / 78.27 / 77.42 | +0.94 / -0.86 | 18.1 / 20.6 / 23.2 |
+| ss_cold | hs=0 | 1.0 | 84.97 / 84.09 / 83.28 | +0.89 / -0.81 | 16.4 / 18.4 / 20.4 |
+| ss_cold | hs=0 | 0.1 | 65.24 / 64.30 / 63.44 | +0.94 / -0.86 | 18.1 / 20.6 / 23.2 |
+| ff_hot | hs=1 | 1.0 | 98.06 / 97.26 / 96.52 | +0.80 / -0.74 | 11.5 / 13.0 / 14.4 |
+| ff_hot | hs=1 | 0.1 | 78.54 / 77.65 / 76.83 | +0.89 / -0.81 | 12.1 / 13.8 / 15.6 |
+| ff_hot | hs=0 | 1.0 | 84.08 / 83.28 / 82.54 | +0.80 / -0.74 | 11.6 / 13.0 / 14.5 |
+| ff_hot | hs=0 | 0.1 | 64.56 / 63.67 / 62.86 | +0.89 / -0.81 | 12.1 / 13.9 / 15.6 |
 
 ## Power
 
@@ -210,7 +210,7 @@ benches/tzbias.sp: the ac bench with IBIAS at 9, 10 and 11 uA. By the law TZ mov
 | tt | hs=1 | 1.0 | 390.4 |
 | tt | hs=1 | 0.1 | 299.8 |
 | tt | hs=0 | 1.0 | 390.3 |
-| tt | hs=0 | 0.1 | 299.8 |
+| tt | hs=0 | 0.1 | 299.7 |
 
 ## Every row of the whole run
 
@@ -218,30 +218,30 @@ benches/tzbias.sp: the ac bench with IBIAS at 9, 10 and 11 uA. By the law TZ mov
 
 | row | least | where | greatest | where | unit |
 |---|---|---|---|---|---|
-| function_tt | 2.583 | tt | 2.583 | tt | dB |
-| function | 2.397 | ss_cold | 3.323 | ff_hot | dB |
+| function_tt | 2.584 | tt | 2.584 | tt | dB |
+| function | 2.398 | ss_cold | 3.325 | ff_hot | dB |
 | tz_hs_top | 97.26 | ff_hot hs=1 vctrl=1.0 | 98.06 | ss_cold hs=1 vctrl=1.0 | dBOhm |
 | tz_hc_bottom | 63.67 | ff_hot hs=0 vctrl=0.1 | 64.3 | ss_cold hs=0 vctrl=0.1 | dBOhm |
-| bandwidth | 13.16 | ff_hot hs=1 vctrl=0.7 | 20.37 | ss_cold hs=0 vctrl=0.1 | MHz |
-| overshoot | 0.0626 | ff_hot hs=0 vctrl=0.1 | 5.534 | ff_hot hs=1 vctrl=1.0 | % |
+| bandwidth | 12.98 | ff_hot hs=1 vctrl=1.0 | 20.64 | ss_cold hs=0 vctrl=0.1 | MHz |
+| overshoot | 0.05481 | ff_hot hs=0 vctrl=0.1 | 5.5 | ff_hot hs=1 vctrl=1.0 | % |
 | noise | 5.497 | tt hs=1 vctrl=1.0 | 5.497 | tt hs=1 vctrl=1.0 | pA/rtHz |
 | noise_stretch | 5.497 | tt hs=1 vctrl=1.0 | 5.497 | tt hs=1 vctrl=1.0 | pA/rtHz |
-| mismatch_pd_bias | 0.4741 | ss_cold hs=1 vctrl=1.0 sample 1 | 24.68 | ss_cold hs=1 vctrl=1.0 sample 34 | mV |
-| mismatch_tz | -0.7395 | ss_cold hs=1 vctrl=1.0 sample 20 | 1.168 | ss_cold hs=1 vctrl=1.0 sample 7 | dB |
-| thd | -45.83 | ff_hot hs=1 vctrl=1.0 | -41.14 | ss_cold hs=1 vctrl=1.0 | dB |
-| power | 299.8 | tt hs=0 vctrl=0.1 | 390.4 | tt hs=1 vctrl=1.0 | uW |
+| mismatch_pd_bias | 0.465 | ss_cold hs=1 vctrl=1.0 sample 1 | 24.69 | ss_cold hs=1 vctrl=1.0 sample 34 | mV |
+| mismatch_tz | -1.082 | ss_cold hs=1 vctrl=1.0 sample 8 | 1.123 | ss_cold hs=1 vctrl=1.0 sample 10 | dB |
+| thd | -45.87 | ff_hot hs=1 vctrl=1.0 | -41.14 | ss_cold hs=1 vctrl=1.0 | dB |
+| power | 299.7 | tt hs=0 vctrl=0.1 | 390.4 | tt hs=1 vctrl=1.0 | uW |
 | stability | 62.85 | tt hs=0 vctrl=1.0 | 94.98 | ff_hot hs=0 vctrl=1.0 | deg |
-| model | 0.03313 | tt | 0.04126 | ss_cold | dB |
-| delay_spread | 2.317 | ss_cold | 3.111 | ff_hot | ns |
+| model | 0.0332 | tt | 0.04134 | ss_cold | dB |
+| delay_spread | 2.252 | ss_cold | 3.033 | ff_hot | ns |
 | loop_alive | -16.84 | ff_hot hs=0 vctrl=0.1 | 105.9 | ff_hot hs=1 vctrl=0.1 | dB |
-| bw_ratio | 1.044 | ff_hot hs=1 | 1.092 | ss_cold hs=0 |  |
-| bandwidth_goal | 13.16 | ff_hot hs=1 vctrl=0.7 | 20.37 | ss_cold hs=0 vctrl=0.1 | MHz |
-| bandwidth_tt | 16.48 | tt hs=1 vctrl=1.0 | 17.67 | tt hs=0 vctrl=0.1 | MHz |
-| delay_spread_tr | 2.38 | ss_cold | 3.698 | ff_hot | ns |
+| bw_ratio | 1.065 | ff_hot hs=1 | 1.122 | ss_cold hs=0 |  |
+| bandwidth_goal | 12.98 | ff_hot hs=1 vctrl=1.0 | 20.64 | ss_cold hs=0 vctrl=0.1 | MHz |
+| bandwidth_tt | 16.26 | tt hs=1 vctrl=1.0 | 17.86 | tt hs=0 vctrl=0.1 | MHz |
+| delay_spread_tr | 2.313 | ss_cold | 3.582 | ff_hot | ns |
 | headroom | 75.93 | ss_cold hs=1 vctrl=1.0 | 1786 | ff_hot hs=0 vctrl=0.1 | mV |
 | m7_triode | 41.02 | ss_cold hs=1 vctrl=1.0 | 224.1 | ff_hot hs=1 vctrl=1.0 | mV |
-| mismatch_tz_bottom | -0.964 | ss_cold hs=0 vctrl=0.1 sample 20 | 1.234 | ss_cold hs=0 vctrl=0.1 sample 7 | dB |
-| d7_offset | 0.7572 | ss_cold hs=0 vctrl=0.1, sigma of 40 samples | 0.7574 | ss_cold hs=1 vctrl=0.1, sigma of 40 samples | mV |
+| mismatch_tz_bottom | -0.9281 | ss_cold hs=0 vctrl=0.1 sample 8 | 1.183 | ss_cold hs=1 vctrl=0.1 sample 38 | dB |
+| d7_offset | 0.7573 | ss_cold hs=0 vctrl=0.1, sigma of 40 samples | 0.7575 | ss_cold hs=1 vctrl=0.1, sigma of 40 samples | mV |
 
 ## The model's agreement
 
@@ -249,31 +249,31 @@ The model bench (benches/model.py, model/dahtia.va) of [W]: tz_err_db, the large
 
 | corner | tz_err_db | delay_var_ns | bench |
 |---|---|---|---|
-| tt | 0.0331 | 2.51 | ran |
-| ss_cold | 0.0413 | 2.32 | ran |
-| ff_hot | 0.0332 | 3.11 | ran |
+| tt | 0.0332 | 2.44 | ran |
+| ss_cold | 0.0413 | 2.25 | ran |
+| ff_hot | 0.0333 | 3.03 | ran |
 
 ## Records outside the sign-off
 
-[docs/mismatch300.md](mismatch300.md), made by `make mismatch300` (tools/mismatch300.py): `signoff sim signoff/dahtia.toml mismatch --corner CORNER --samples 300 --at hs=1 --at vctrl=1.0`, one fixed seed a sample, at ss_cold and ff_hot, on commit 37e643c, schematic, with core extracted from its layout: 300 samples at the top setting (the rows hold 40).
+[docs/mismatch300.md](mismatch300.md), made by `make mismatch300` (tools/mismatch300.py): `signoff sim signoff/dahtia.toml mismatch --corner CORNER --samples 300 --at hs=1 --at vctrl=1.0`, one fixed seed a sample, at ss_cold and ff_hot, on commit 20d14eb, schematic, with core extracted from its layout: 300 samples at the top setting (the rows hold 40).
 
 | corner | setting | samples | dead | outside +-1.5 dB | TZ deviation least | greatest | sigma |
 |---|---|---|---|---|---|---|---|
-| ss_cold | hs=1.0 vctrl=1.0 | 300 | 0 | 0 | -1.32 dB | +1.17 dB | 0.39 dB |
-| ff_hot | hs=1.0 vctrl=1.0 | 300 | 0 | 0 | -1.47 dB | +1.08 dB | 0.38 dB |
+| ss_cold | hs=1.0 vctrl=1.0 | 300 | 0 | 0 | -1.08 dB | +1.16 dB | 0.40 dB |
+| ff_hot | hs=1.0 vctrl=1.0 | 300 | 0 | 0 | -1.33 dB | +1.10 dB | 0.38 dB |
 
-[docs/crossings.md](crossings.md), made by `make crossings` (tools/crossings.py) on commit 37e643c, on the schematic: the benches at the crossings of process, 1.62 V, temperature and R outside the locked corners; least or worst of each bench's settings.
+[docs/crossings.md](crossings.md), made by `make crossings` (tools/crossings.py) on commit 65bd63f, on the schematic: the benches at the crossings of process, 1.62 V, temperature and R outside the locked corners; least or worst of each bench's settings.
 
 | crossing | least bandwidth (MHz) | THD (dB) | 100 mV step reached at the range bottoms (mV) | least headroom (mV) | delay spread (ns) | rows missed |
 |---|---|---|---|---|---|---|
-| ss_highR_hot_lowV | 15.09 | -38.5 | 86.6 | 111.9 | 3.166 | none |
-| ss_lowR_hot_lowV | 12.84 | -31.42 | 61.36 | 75.43 | 4.089 | delay_spread_tr, thd |
-| fs_highR_hot_lowV | 15.41 | -35.97 | 86.26 | 63.9 | 3.026 | none |
-| fs_lowR_hot_lowV | 13.29 | -30.8 | 63.44 | 63.9 | 3.777 | thd |
-| sf_highR_hot_lowV | 15.56 | -40.04 | 90.38 | 99.53 | 3.048 | none |
-| sf_lowR_hot_lowV | 13.26 | -37.01 | 73.71 | 78.33 | 4.045 | delay_spread_tr |
-| ff_highR_cold_lowV | 20.01 | -41.94 | 93.7 | 98.7 | 2.371 | none |
-| ff_lowR_cold_lowV | 17.89 | -40.95 | 92.76 | 98.7 | 2.685 | none |
+| ss_highR_hot_lowV | 14.88 | -38.5 | 86.61 | 111.9 | 3.054 | none |
+| ss_lowR_hot_lowV | 12.66 | -31.42 | 61.37 | 75.43 | 3.949 | thd |
+| fs_highR_hot_lowV | 15.21 | -35.98 | 86.27 | 63.9 | 2.921 | none |
+| fs_lowR_hot_lowV | 13.11 | -30.8 | 63.45 | 63.9 | 3.644 | thd |
+| sf_highR_hot_lowV | 15.35 | -40.04 | 90.39 | 99.53 | 2.954 | none |
+| sf_lowR_hot_lowV | 13.15 | -37.01 | 73.72 | 78.33 | 3.925 | none |
+| ff_highR_cold_lowV | 19.77 | -41.95 | 93.7 | 98.7 | 2.308 | none |
+| ff_lowR_cold_lowV | 17.67 | -40.96 | 92.76 | 98.7 | 2.627 | none |
 
 ## Layout of the core
 
