@@ -80,9 +80,9 @@ misses at two, -31.4 and -30.8 dB with low R at 85 C, signoff/pending; the trans
 `signoff/pending`, each with its figure and reason; CI prints it. Only **SIGNOFF PASS** is signed off;
 SIGNOFF OPEN means that every failing item is on that list.
 
-With the release bars (`signoff run ... --release`, on 37e643c's circuit): signoff/core.toml SIGNOFF PASS;
+With the release bars (`signoff run ... --release`, on 65bd63f's circuit): signoff/core.toml SIGNOFF PASS;
 signoff/dahtia.toml SIGNOFF FAIL, its one failing item loop_alive (a pending row is no excuse at a release),
-faults 4 of 4 caught, the noise stretch printed as missed.
+faults 4 of 4 caught, the noise stretch printed as missed (5.50 pA/rtHz) and the model's delay stretch as met (3.03 ns).
 
 ## Set-up
 
