@@ -254,7 +254,7 @@ sweeps of the photocurrent to read each stage's static transfer.
    capacitance doubles, and the core's -32.0 dB stays). Attempt 3: the replica's X and Z devices at 27/3
    (less of its Z copy's output conductance at node R): -32.2 and -31.2 dB, no gain. The rest lies in the
    drawn core (cells/core.sch, layout/core.tcl), not in the output path. After items 34 and 35 (the pair
-   at 2.54/2.2, the neutralizer): -31.4 and -30.8 dB (`make crossings` on b7e34cc and on 37e643c) and 65bd63f).
+   at 2.54/2.2, the neutralizer): -31.4 and -30.8 dB (`make crossings` on b7e34cc, on 37e643c and on 65bd63f).
    Diagnosis on 65bd63f (scratch runs of the thd bench at fs/low R and ss/low R, 85 C, 1.62 V): with M9
    replaced by an ideal source of its own 8.69 uA, -40.4 and -40.6 dB, M7's second harmonic falls from
    124 to 24 nA and its fundamental rises 6.6 %. G idles at 1.11 V and, with the sine's mean current,
@@ -373,7 +373,7 @@ VC1, and 4 pA/rtHz needs about a third of the input noise power removed, most of
 
 40. **The transistors' delay spread 4.09 ns at ss/low R/85 C and 4.05 ns at sf/low R/85 C, 1.62 V**
    (`make crossings` on 37e643c, schematic; limit 4 ns, the row delay_spread_tr). The twenty delays at
-   ss/low R: every hs=1 setting lags the hs=0 setting at the same vctrl by 1.1 to 2.1 ns, and the hs=1,
+   ss/low R: every hs=1 rising step lags the hs=0 one at the same vctrl by 1.1 to 2.1 ns, and the hs=1,
    vctrl = 0.1 falling step lags the other hs=1 settings by a further 1.6 ns (22.71 ns, against 18.62 ns at
    hs=0, vctrl = 0.2). An ac run at that crossing gives both ranges the same group delay (27.4 ns at 1 MHz,
    within 0.01 ns), so the range offset is large-signal: at hs=0 the step that moves OUT by 100 mV is five

@@ -12,7 +12,7 @@ thd and step at four crossings outside the locked corners), both made on the cir
 c9495cf, before the second review's redesign (C3's vrefz run is on the rebuilt circuit). Findings 7 to 12, C1
 and C2: the whole `signoff run signoff/dahtia.toml` on commit 65bd63f (the core extracted from its layout, the
 other leaves schematic), and `make mismatch300` and `make crossings` (eight crossings, schematic core) on the
-same commit.
+same circuit.
 
 | # | finding | fix in the circuit | test or run that shows it | state |
 |---|---|---|---|---|
