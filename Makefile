@@ -7,10 +7,10 @@
 #   make test       the project's own tests (pytest)
 #   make signoff    signoff run on each configuration in signoff/ (the included
 #                   *.limits.toml files are not configurations of their own)
-#   make crossings  the benches at the crossings outside the locked corners (tools/crossings.py):
-#                   docs/crossings.md
-#   make mismatch300  the mismatch bench with 300 samples at the top setting at ss_cold and ff_hot
-#                   (outside CI, minutes): docs/mismatch300.md (tools/mismatch300.py)
+#   make crossings  the benches at the crossings outside the locked corners, on the drawn core's
+#                   extraction (tools/crossings.py): docs/crossings.md
+#   make mismatch300  the mismatch bench with 300 samples at the top setting and at both range bottoms,
+#                   at ss_cold and ff_hot (outside CI, minutes): docs/mismatch300.md (tools/mismatch300.py)
 #   make datasheet  the datasheet's own signoff sim runs (psrr, tzbias, range) under build/datasheet/, then
 #                   docs/datasheet.md and docs/img/ from them and the last whole signoff run (tools/datasheet.py)
 #   make clean      remove build/
@@ -110,22 +110,34 @@ signoff: all
 clean:
 	rm -rf build
 
+# The drawn core's extraction first, as signoff's rows simulate it; --out keeps its logs apart (the default,
+# build/signoff/dahtia, is emptied first and holds the last whole run).
 crossings: all
+	$(SIGNOFF) extract signoff/dahtia.toml --to build/crossings/extracted --out build/crossings/extract </dev/null
 	$(PYTHON) tools/crossings.py --doc docs/crossings.md
 
 # A record, not a gate: signoff sim exits 1 when a row misses (the page records that too), so only a
-# worse exit stops the target; the summary fails when a run folder or a value is missing.
+# worse exit stops the target; the summary fails when a run folder or a value is missing. Two runs a
+# corner: the top setting (the row mismatch_tz) and both range bottoms (mismatch_tz_bottom).
 MISMATCH300_CORNERS ?= ss_cold ff_hot
+MISMATCH300_SAMPLES ?= 300
+MISMATCH300_DIR     ?= build/mismatch300
+MISMATCH300_PAGE    ?= docs/mismatch300.md
 MISMATCH300_FLAGS   ?=
+MISMATCH300_SIM     := $(SIGNOFF) sim signoff/dahtia.toml mismatch --samples $(MISMATCH300_SAMPLES)
 mismatch300: all
 	@for c in $(MISMATCH300_CORNERS); do \
-	  echo "== $(SIGNOFF) sim signoff/dahtia.toml mismatch --corner $$c --samples 300 --at hs=1 --at vctrl=1.0"; \
-	  $(SIGNOFF) sim signoff/dahtia.toml mismatch --corner $$c --samples 300 --at hs=1 --at vctrl=1.0 \
-	    $(MISMATCH300_FLAGS) --out build/mismatch300/$$c </dev/null; \
+	  echo "== $(MISMATCH300_SIM) --corner $$c --at hs=1 --at vctrl=1.0"; \
+	  $(MISMATCH300_SIM) --corner $$c --at hs=1 --at vctrl=1.0 \
+	    $(MISMATCH300_FLAGS) --out $(MISMATCH300_DIR)/$$c </dev/null; \
+	  rc=$$?; [ $$rc -le 1 ] || exit $$rc; \
+	  echo "== $(MISMATCH300_SIM) --corner $$c --at hs=0,1 --at vctrl=0.1"; \
+	  $(MISMATCH300_SIM) --corner $$c --at hs=0,1 --at vctrl=0.1 \
+	    $(MISMATCH300_FLAGS) --out $(MISMATCH300_DIR)/$${c}_bottom </dev/null; \
 	  rc=$$?; [ $$rc -le 1 ] || exit $$rc; \
 	done
-	$(PYTHON) tools/mismatch300.py --samples 300 --out docs/mismatch300.md \
-	  $(foreach c,$(MISMATCH300_CORNERS),$(c)=build/mismatch300/$(c))
+	$(PYTHON) tools/mismatch300.py --samples $(MISMATCH300_SAMPLES) --out $(MISMATCH300_PAGE) \
+	  $(foreach c,$(MISMATCH300_CORNERS),$(c)=$(MISMATCH300_DIR)/$(c) $(c)=$(MISMATCH300_DIR)/$(c)_bottom)
 
 # The datasheet's own runs (benches that no row runs; tools/datasheet.py names them, as SIM_COMMANDS), then
 # the page from them and the last whole run, build/signoff/dahtia. A sim that fails stops the target.
@@ -133,6 +145,9 @@ datasheet: all
 	$(SIGNOFF) sim signoff/dahtia.toml psrr tzbias -j 2 --corner tt,ss_cold,ff_hot --at hs=0,1 --at vctrl=0.1,1.0 --out build/datasheet/settings </dev/null
 	$(SIGNOFF) sim signoff/dahtia.toml range -j 2 --corner tt,ss_cold,ff_hot --out build/datasheet/range </dev/null
 	$(SIGNOFF) sim signoff/dahtia.toml range -j 2 --corner ss_cold,ff_hot --at vdd=1.62 --at temp=85 --out build/datasheet/range_hot </dev/null
+	@# a record: rows thd and thd_bottom miss at 300 mVpp, so exit 1 (a missed row) is not a stop
+	$(SIGNOFF) sim signoff/dahtia.toml thd -j 2 --corner tt,ss_cold,ff_hot --at hs=0,1 --at vctrl=0.1 --at vpp=0.3 --out build/datasheet/thd_bottom300 </dev/null; \
+	  rc=$$?; [ $$rc -le 1 ] || exit $$rc
 	$(PYTHON) tools/datasheet.py
 
 # The drawn core: one Magic script (the kit's device generators, painted wiring) writes the GDS that

@@ -65,6 +65,7 @@ cvc    Mt Mtc1 Mtc2         tracking source and its copies
 fvf    MI                   follower source
 fvf    M2                   output sink
 bias   M1 M3 M5             mirror outputs (PB, PC, NC)
+dkp    Mpe Mpy              servo reference source and its mirror output
 """
 M7 = ("core", "M7")
 SCHEMATIC_CELL = "core"          # taken from build/core.spice, never from $SIGNOFF_NETLIST

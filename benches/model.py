@@ -18,18 +18,22 @@ extracted) and $SIGNOFF_VDD set::
      node C at 1, 3, 5, 7 uA (DC: V(C), OUT) and at 4 uA an ac current into C (Z_C and OUT/C)
      and an ac current into OUT (the output impedance): rconv, i0, cconv; gf, vfo, rout, lout,
      rhf; rbias (V(IBIAS) at 10 uA).
+   - servo: dkp on the core's replica gate, with the core, its conveyors and drivers as in the
+     core run, ZIN and ZR fed by controlled copies of a device like cci1's X sink (W16 L4) on NBD
+     (in the receiver cci1's Ms and MRss on NBD carry them): one op, the dark input current IB the
+     servo settles at, V(DKP_G) and the servo's supply current.
    - core: core with its conveyors (core, cci2, cci2r) and its drivers (bias, ctrl, whose VC2
      port is left open): VC2 driven by a source at VC2_BLOCK; the core's input and replica
-     input each fed 10 uA (the bench's IBIAS, what cci1's Z and ZR carry in the dark) from
-     current sources; node C held by a voltage source at the converter's dark level
+     input each fed the servo run's IB (what cci1's Z and ZR carry in the dark) from current
+     sources; node C held by a voltage source at the converter's dark level
      rconv*(i0 + I_Z), I_Z the current into it (one correction step from the cvc run's line).
      Ops: VC1, the core's input (M6's VDS), D7, I_Z; ac current into the core's input, current
      into the C source: the current gain G(s) at every VC2; ac voltage on the C source: cci2's
      Z output admittance. Gives kib1, v1os, the law (gk, v2os, vsat, nsat), the dynamics (ta,
      kz, kb, vb, kd, td), iq0..iq2, gz, cz.
    - cci1 (one run per range): cci1 with bias and range_drv as drivers, Y = VREF 0.9 V through
-     10 kOhm, X = IN with the photodiode (1 pF, 100 MOhm) and an ac current source out of IN,
-     an ammeter between IN and X; Z and ZR held by voltage sources at the core run's input and
+     10 kOhm, NBD from dkp with DKP_G held at the servo run's level, X = IN with the photodiode
+     (1 pF, 100 MOhm) and an ac current source out of IN, an ammeter between IN and X; Z and ZR held by voltage sources at the core run's input and
      replica-input levels. Ops in the dark: V(IN), I(Z), I(ZR); ac: X's impedance and the Z/X
      current ratio: vos_in, gx, ga, go, cg, cc, cx, k1, k0, tzc, iz0_hs, iz0_hc, izr0.
    The block runs use VC2 = VC2_BLOCK only (0.02 to 0.33 V), none of them within 3 mV of the
@@ -79,6 +83,7 @@ VCTRL_CTRL = (0.25, 0.95)        # the ctrl run's VCTRL, V
 I_VC1 = (8e-6, 11e-6)            # the ctrl run's test currents into VC1, A
 I_CONV = (1e-6, 3e-6, 5e-6, 7e-6)   # the cvc run's DC currents into C, A
 I_CONV_AC = 4e-6                 # ... and the one its ac runs at, A
+SERVO_VC2 = 0.1                  # the servo run's VC2 (its dark point does not depend on it), V
 VCTRL_CMP = (0.1, 0.15, 0.3, 0.5, 0.6, 0.85, 1.0)   # the comparison's settings, V
 RANGES = (1, 0)
 KDIV_NOMINAL = 0.3               # VC2/VCTRL by design, for the settings check only
@@ -155,14 +160,34 @@ def deck_cvc(header: str, netlist: str, vdd: float) -> str:
     return "\n".join(lines)
 
 
-def deck_core(header: str, netlist: str, vdd: float, rconv: float, i0: float) -> str:
+def deck_servo(header: str, netlist: str, vdd: float, rconv: float, i0: float) -> str:
+    lines = _head("dkp on the core's replica gate, with core, cci2, cci2r, bias and ctrl; "
+                  "ZIN and ZR fed by a copy of cci1's X sink on NBD", header, netlist)
+    lines += [f"Vdd VDD 0 {vdd}", "Ib VDD IBIAS 10u", "Vdd_dkp VDD vdd_dkp 0",
+              "xbias VDD 0 IBIAS PB PC NC bias",
+              "Vctl vctl_x 0 0", "xctrl VDD 0 vctl_x VC1 vc2_open ctrl",
+              f"Vvc2 VC2 0 {SERVO_VC2}",
+              "xdkp vdd_dkp 0 rep_n PB NBD dkp_n dkp_n dkp",
+              "* cci1's X sink Ms (W16 L4 on NBD), its drain at the cascode's level; ZIN and ZR carry its current",
+              "XMs xs NBD 0 0 sky130_fd_pr__nfet_01v8 L=4 W=16 nf=1", "Vms xs 0 0.3",
+              "Fin VDD ZIN Vms -1", "Finr VDD ZR Vms -1",
+              "xcore VDD 0 ZIN ZR D7 D16 VC1 PB core_n core_n rep_n rep_n core",
+              "xcci2 VDD 0 VC2 D7 C N7 IBIAS PB cci2_n cci2_n cci2t_n cci2t_n cci2",
+              "xcci2r VDD 0 VC2 D16 N7 IBIAS PB cci2r_n cci2r_n cci2rt_n cci2rt_n cci2r",
+              f"Vc C 0 dc {rconv * (i0 + 4e-6):.6g}",
+              ".control", "set num_threads=1", "op",
+              'echo "servo 0 $&v(rep_n) $&v(dkp_n) $&i(vms) $&i(vdd_dkp) $&v(nbd)"', ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def deck_core(header: str, netlist: str, vdd: float, rconv: float, i0: float, ib: float) -> str:
     lines = _head("core with cci2, cci2r, bias and ctrl; VC2 from a source, C held", header, netlist)
     lines += [f"Vdd VDD 0 {vdd}", "Ib VDD IBIAS 10u",
               "Vdd_core VDD vdd_core 0", "Vdd_cci2 VDD vdd_cci2 0", "Vdd_cci2r VDD vdd_cci2r 0",
               "xbias VDD 0 IBIAS PB PC NC bias",
               "Vctl vctl_x 0 0", "xctrl VDD 0 vctl_x VC1 vc2_open ctrl",
               "Vvc2 VC2 0 0.1",
-              f"Iin VDD ZIN dc {IBIAS:g} ac 1", f"Iinr VDD ZR dc {IBIAS:g}",
+              f"Iin VDD ZIN dc {ib:.6g} ac 1", f"Iinr VDD ZR dc {ib:.6g}",
               "xcore vdd_core 0 ZIN ZR D7 D16 VC1 PB core_n core_n rep_n rep_n core",
               "xcci2 vdd_cci2 0 VC2 D7 C N7 IBIAS PB cci2_n cci2_n cci2t_n cci2t_n cci2",
               "xcci2r vdd_cci2r 0 VC2 D16 N7 IBIAS PB cci2r_n cci2r_n cci2rt_n cci2rt_n cci2r",
@@ -180,7 +205,7 @@ def deck_core(header: str, netlist: str, vdd: float, rconv: float, i0: float) ->
     return "\n".join(lines)
 
 
-def deck_cci1(header: str, netlist: str, vdd: float, hs: int, vz: float, vzr: float) -> str:
+def deck_cci1(header: str, netlist: str, vdd: float, hs: int, vz: float, vzr: float, vdkp: float) -> str:
     lines = _head(f"cci1 with bias and range_drv, RANGE {'high' if hs else 'low'}, Z and ZR held",
                   header, netlist)
     lines += [f"Vdd VDD 0 {vdd}", "Ib VDD IBIAS 10u",
@@ -189,7 +214,8 @@ def deck_cci1(header: str, netlist: str, vdd: float, hs: int, vz: float, vzr: fl
               f"Vrg rg_s 0 {hs * vdd}", "Rrg rg_s RANGE 1k", "xrng vdd_rng 0 RANGE HS HSB range_drv",
               f"Vref vref_s 0 {VREF}", "Rref vref_s VREF 10k",
               "Ipd IN 0 dc 0 ac 1", f"Cpd IN 0 {CPD:g}", f"Rpd IN 0 {RPD:g}", "Vmx IN X 0",
-              "xcci1 vdd_cci1 0 VREF X ZIN ZR HS HSB IBIAS NC PB PC cci1_n cci1_n cci1",
+              "xdkp vdd_dkp 0 0 PB NBD dkp_open DKPG dkp", f"Vdkp DKPG 0 {vdkp:.6g}", "Vdd_dkp VDD vdd_dkp 0",
+              "xcci1 vdd_cci1 0 VREF X ZIN ZR HS HSB IBIAS NBD NC PB PC cci1_n cci1_n cci1",
               f"Vz ZIN 0 {vz:.6g}", f"Vzr ZR 0 {vzr:.6g}",
               ".control", "set num_threads=1", "set wr_singlescale", "op",
               f'echo "cci1 0 $&v(in) $&v(vref) $&i(vz) $&i(vzr) $&i(vdd_bias) $&i(vdd_cci1) $&i(vdd_rng)"',
@@ -371,7 +397,9 @@ def fit_blocks(d: Path, outs: dict) -> tuple[dict, dict]:
     p["vos_in"] = float(cc[1][0] - cc[1][1])
     p["iz0_hs"], p["iz0_hc"] = float(cc[1][2]), float(cc[0][2])
     p["izr0"] = float(cc[1][3])
-    fixed = idd_bias + idd_cvc + idd_fvf
+    sv = parse_ops(outs["servo"], "servo", 1, 5)[0]
+    info["ib_dark_ua"] = -1e6 * float(sv[2])
+    fixed = idd_bias + idd_cvc + idd_fvf + float(sv[3])
     p["idd_hs"] = fixed + float(cc[1][5] + cc[1][6])
     p["idd_hc"] = fixed + float(cc[0][5] + cc[0][6])
     p["iddq0"], p["iddq1"], p["iddq2"] = q0, q1, q2
@@ -422,10 +450,15 @@ def main(argv=None) -> int:
         v = parse_ops(outs["cvc"], "cvc", len(I_CONV), 6)
         line = np.polyfit(np.array(I_CONV), v[:, 0], 1)
         rconv, i0 = float(line[0]), float(line[1] / line[0])
-        outs["core"] = pool.submit(run_ngspice, write(bdir, "core.sp", deck_core(header, netlist, vdd, rconv, i0))).result()
+        outs["servo"] = pool.submit(run_ngspice, write(bdir, "servo.sp", deck_servo(header, netlist, vdd, rconv, i0))).result()
+        sv = parse_ops(outs["servo"], "servo", 1, 5)[0]
+        ib, vdkp = -float(sv[2]), float(sv[1])
+        if not 1e-6 < ib < 40e-6:
+            raise MeasureError(f"the servo run's dark input current {ib:g} A is outside 1 to 40 uA")
+        outs["core"] = pool.submit(run_ngspice, write(bdir, "core.sp", deck_core(header, netlist, vdd, rconv, i0, ib))).result()
         k = parse_ops(outs["core"], "core", len(VC2_BLOCK), 10)
         vz, vzr = float(np.mean(k[:, 2])), float(np.mean(k[:, 3]))
-        cruns = {hs: pool.submit(run_ngspice, write(bdir, f"cci1_{hs}.sp", deck_cci1(header, netlist, vdd, hs, vz, vzr)))
+        cruns = {hs: pool.submit(run_ngspice, write(bdir, f"cci1_{hs}.sp", deck_cci1(header, netlist, vdd, hs, vz, vzr, vdkp)))
                  for hs in RANGES}
         outs.update({f"cci1_{hs}": fut.result() for hs, fut in cruns.items()})
 
@@ -436,7 +469,7 @@ def main(argv=None) -> int:
             print_info(f"param {key} = {val:.6g}")
         print_info("block fits: law {law_err_db:.3f} dB; core dynamics {dyn_err_db:.3f} dB, {dyn_err_deg:.2f} deg; "
                    "cci1 {cci1_err_db:.3f} dB, {cci1_err_deg:.2f} deg (largest residuals); D7 - VC2 {d7_os_mv:.3f} mV; "
-                   "C held at {vc_hold_v:.4f} V".format(**info))
+                   "C held at {vc_hold_v:.4f} V; servo's dark IB {ib_dark_ua:.2f} uA".format(**info))
         rin_mid = (params["cg"] + params["cc"]) / (params["gx"] * params["cc"])
         print_info(f"named poles: input {1e-6 / (2 * np.pi * rin_mid * (CPD + params['cx'])):.1f} MHz "
                    f"(R_X {rin_mid:.0f} Ohm with 1 pF + cx), core double pole {1e-6 / (2 * np.pi * params['ta']):.1f} MHz, "

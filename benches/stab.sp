@@ -39,9 +39,12 @@ Vprobe_cci2t cci2t_g cci2t_d dc 0 ac 0
 Iprobe_cci2t 0 cci2t_g dc 0 ac 0
 Vprobe_cci2rt cci2rt_g cci2rt_d dc 0 ac 0
 Iprobe_cci2rt 0 cci2rt_g dc 0 ac 0
+* the dark-point servo
+Vprobe_dkp dkp_g dkp_d dc 0 ac 0
+Iprobe_dkp 0 dkp_g dc 0 ac 0
 xdut VDD 0 IN VREF VCTRL IBIAS RANGE OUT
 + cci1_d cci1_g core_d core_g rep_d rep_g cci2_d cci2_g cci2r_d cci2r_g fvf_d fvf_g
-+ cci2t_d cci2t_g cci2rt_d cci2rt_g dahtia_open
++ cci2t_d cci2t_g cci2rt_d cci2rt_g dkp_d dkp_g dahtia_open
 .control
 set num_threads=1
 op
@@ -56,7 +59,7 @@ let ifs = 0.3/tzm
 set i_fs = $&ifs
 * every loop in the dark ...
 set sfx = ""
-foreach loop cci1 core rep cci2 cci2r fvf cci2t cci2rt
+foreach loop cci1 core rep cci2 cci2r fvf cci2t cci2rt dkp
   alter vprobe_{$loop} acmag=1
   alter iprobe_{$loop} acmag=0
   ac dec 40 1m 10g
@@ -73,7 +76,7 @@ alterparam ipd = $i_step
 reset
 op
 set sfx = "_step"
-foreach loop cci1 core rep cci2 cci2r fvf cci2t cci2rt
+foreach loop cci1 core rep cci2 cci2r fvf cci2t cci2rt dkp
   alter vprobe_{$loop} acmag=1
   alter iprobe_{$loop} acmag=0
   ac dec 40 1m 10g
@@ -90,7 +93,7 @@ alterparam ipd = $i_fs
 reset
 op
 set sfx = "_fs"
-foreach loop cci1 core rep cci2 cci2r fvf cci2t cci2rt
+foreach loop cci1 core rep cci2 cci2r fvf cci2t cci2rt dkp
   alter vprobe_{$loop} acmag=1
   alter iprobe_{$loop} acmag=0
   ac dec 40 1m 10g

@@ -1,9 +1,4 @@
-* step: output overshoot and 50% delay for a photocurrent step with a 1 ns edge, sized to move OUT by 100 mV,
-* both ways: the photocurrent rises at 300 ns and falls back at 1.5 us, each edge 1 ns, each followed by
-* 1.2 us to settle (the slowest tail, the DC loops', is a few mV over a microsecond).
-* The step size comes from this setting's own low-frequency transimpedance (an ac point first).
-* scripts/step.py reads step_out.txt and prints overshoot_pct and delay50_ns for the rising step, then
-* for the falling one (a '#' line before each pair names it; both values of each name are judged).
+* step: a photocurrent step up and back down, sized for 100 mV at OUT
 .param vdd=1.8 hs=1 vctrl=1.0 istep=1u
 .include ../netlist/dahtia.spice
 Vdd   VDD 0 {vdd}
@@ -17,10 +12,12 @@ Rrg   rg_s RANGE 1k
 Cpd   IN 0 1p
 Rpd   IN 0 100meg
 Cl    OUT 0 200f
+* 1.2 us after each edge: the DC loops' tail still moves OUT a few mV over the first microsecond
 Ipd   IN 0 dc 0 ac 1 pwl(0 0 300n 0 301n {istep} 1.5u {istep} 1.501u 0)
 xdut VDD 0 IN VREF VCTRL IBIAS RANGE OUT dahtia
 .control
 set num_threads=1
+* the step from this setting's own low-frequency TZ
 ac dec 5 1k 100k
 meas ac tzm find vm(out) at=10k
 let tz_ohm = tzm

@@ -1,6 +1,8 @@
 * thd: 1 MHz photocurrent, fully modulated (0 to its peak), sized from this setting's own transimpedance
-* for 300 mV peak-to-peak at OUT. scripts/thd.py reads thd_out.txt and prints thd_db and out_pp_mv.
-.param vdd=1.8 hs=1 vctrl=1.0 ipk=1u
+* for vpp peak-to-peak at OUT. scripts/thd.py reads thd_out.txt and prints thd_db and out_pp_mv.
+.param vdd=1.8 hs=1 vctrl=1.0 ipk=1u vpp=0.3
+* vpp for the control block (a .param is not a vector there)
+.csparam vpp_v = {vpp}
 .include ../netlist/dahtia.spice
 Vdd   VDD 0 {vdd}
 Vref  vref_s 0 0.9
@@ -19,7 +21,7 @@ xdut VDD 0 IN VREF VCTRL IBIAS RANGE OUT dahtia
 set num_threads=1
 ac dec 5 1k 100k
 meas ac tzm find vm(out) at=10k
-let pk = 0.3/tzm
+let pk = vpp_v/tzm
 alterparam ipk = $&pk
 reset
 tran 2n 8u 0 2n

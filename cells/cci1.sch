@@ -16,6 +16,7 @@ C {iopin.sym} -300 200 0 0 {name=p6 lab=ZR}
 C {iopin.sym} -300 240 0 0 {name=p7 lab=HS}
 C {iopin.sym} -300 280 0 0 {name=p8 lab=HSB}
 C {iopin.sym} -300 320 0 0 {name=p9 lab=NB}
+C {iopin.sym} -300 340 0 0 {name=p15 lab=NBD}
 C {iopin.sym} -300 360 0 0 {name=p10 lab=NC}
 C {iopin.sym} -300 400 0 0 {name=p11 lab=PB}
 C {iopin.sym} -300 440 0 0 {name=p12 lab=PC}
@@ -113,7 +114,7 @@ T {3.2 pF Miller: above C_IN, so the sense pair's noise reaches Z attenuated by 
 T {Cc on the gate side of the loop break: the opened loop holds no Miller loop of its own, so its return ratio is open-loop stable} 990 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 720 0 0 {name=MX0
 L=0.7
-W=11.2
+W=16.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -127,10 +128,10 @@ C {lab_pin.sym} 220 750 0 1 {name=l23 sig_type=std_logic lab=XC}
 C {lab_pin.sym} 180 720 0 0 {name=l24 sig_type=std_logic lab=CCI1_G}
 C {lab_pin.sym} 220 690 0 1 {name=l25 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 720 0 1 {name=l26 sig_type=std_logic lab=VDD}
-T {X device, 5 units of 11.2/0.7 (W/L 16, near weak inversion): gm ~190 uS sets the input pole; 7.8 um2 a unit, as are the Z legs, the top-up legs and the replica's units: at 8/0.5 the X-to-Z copy set the 300-sample tail at ff_hot (-1.74 dB, sample 103; -1.12 dB at 11.2/0.7), and at 16/1 the gate capacitance on CCI1_G against the Miller capacitor took the bandwidth at tt to 13.6 MHz (16.5 at 11.2/0.7)} 290 700 0 0 0.2 0.2 {}
+T {X device, 5 units of 16.8/0.7 (W/L 24, near weak inversion): at 11.2/0.7 the hs=0 bottom's full scale (~200 uA at ss, 1.62 V, 0 C) left CCI1_G at the sense pair's stall and IN 70 mV under VREF; 11.8 um2 a unit, as are the Z legs, the top-up legs and the replica's units: at 8/0.5 the X-to-Z copy set the 300-sample tail at ff_hot (-1.74 dB), and at 16/1 the gate capacitance on CCI1_G against the Miller capacitor took the bandwidth at tt to 13.6 MHz} 290 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 720 0 0 {name=MX1
 L=0.7
-W=11.2
+W=16.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -147,7 +148,7 @@ C {lab_pin.sym} 920 720 0 1 {name=l30 sig_type=std_logic lab=VDD}
 T {X unit 2 of 5 (units, not a wide device: the Z legs must copy it unit for unit)} 990 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 960 0 0 {name=MX2
 L=0.7
-W=11.2
+W=16.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -164,7 +165,7 @@ C {lab_pin.sym} 220 960 0 1 {name=l34 sig_type=std_logic lab=VDD}
 T {X unit 3 of 5} 290 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 960 0 0 {name=MX3
 L=0.7
-W=11.2
+W=16.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -181,7 +182,7 @@ C {lab_pin.sym} 920 960 0 1 {name=l38 sig_type=std_logic lab=VDD}
 T {X unit 4 of 5} 990 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1200 0 0 {name=MX4
 L=0.7
-W=11.2
+W=16.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -283,7 +284,7 @@ C {lab_pin.sym} 920 1680 0 1 {name=l62 sig_type=std_logic lab=VDD}
 T {X cascode unit 5} 990 1660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1920 0 0 {name=Msc
 L=2
-W=4
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -300,7 +301,7 @@ C {lab_pin.sym} 220 1920 0 1 {name=l66 sig_type=std_logic lab=VSS}
 T {cascode of the X sink: high DC impedance at IN} 290 1900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1920 0 0 {name=Ms
 L=4
-W=8
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -314,17 +315,17 @@ C {lab_pin.sym} 920 1890 0 1 {name=l67 sig_type=std_logic lab=XS}
 C {lab_pin.sym} 880 1920 0 0 {name=l68 sig_type=std_logic lab=NBS}
 C {lab_pin.sym} 920 1950 0 1 {name=l69 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 1920 0 1 {name=l70 sig_type=std_logic lab=VSS}
-T {X sink, IB = 10 uA: the core's dark input current, 1:1 input-referred noise: L=4 for its 1/f; its gate on the filtered NB below} 990 1900 0 0 0.2 0.2 {}
+T {X sink, IB (10 to 18 uA over PVT: the dark-point servo on NBD, above its floor): the core's dark input current, 1:1 input-referred noise: L=4 for its 1/f, W=16 for VDSAT at 18 uA; its gate on the filtered NBD below} 990 1900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 2160 0 0 {name=Rnb
 W=0.35
 L=970
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 200 2130 0 1 {name=l71 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 200 2130 0 1 {name=l71 sig_type=std_logic lab=NBD}
 C {lab_pin.sym} 200 2190 0 1 {name=l72 sig_type=std_logic lab=NBS}
 C {lab_pin.sym} 180 2160 0 0 {name=l73 sig_type=std_logic lab=VSS}
-T {0.9 MOhm with Cnb: 50 kHz pole keeps the bias diode's noise out of the X sink (the slow replica no longer cancels it)} 290 2140 0 0 0.2 0.2 {}
+T {0.9 MOhm with Cnb: 50 kHz pole keeps the servo diode NBD's noise out of the X sink (the slow replica no longer cancels it)} 290 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 2160 0 0 {name=Cnb
 L=20
 W=20
@@ -344,7 +345,7 @@ C {lab_pin.sym} 920 2160 0 1 {name=l77 sig_type=std_logic lab=VSS}
 T {3.4 pF MOS cap; tau ~3 us} 990 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 2400 0 0 {name=MZ0
 L=0.7
-W=11.2
+W=16.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -395,7 +396,7 @@ C {lab_pin.sym} 220 2640 0 1 {name=l89 sig_type=std_logic lab=VSS}
 T {always-on switch: leg 0 sees the same drop as the steered legs} 290 2620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 2640 0 0 {name=MZ1
 L=0.7
-W=11.2
+W=16.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -463,7 +464,7 @@ C {lab_pin.sym} 220 3120 0 1 {name=l105 sig_type=std_logic lab=VSS}
 T {leg 1 to ground in the high-current range} 290 3100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 3120 0 0 {name=MZ2
 L=0.7
-W=11.2
+W=16.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -531,7 +532,7 @@ C {lab_pin.sym} 220 3600 0 1 {name=l121 sig_type=std_logic lab=VSS}
 T {leg 2 to ground (hs=0)} 290 3580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 3600 0 0 {name=MZ3
 L=0.7
-W=11.2
+W=16.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -599,7 +600,7 @@ C {lab_pin.sym} 220 4080 0 1 {name=l137 sig_type=std_logic lab=VSS}
 T {leg 3 to ground (hs=0)} 290 4060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 4080 0 0 {name=MZ4
 L=0.7
-W=11.2
+W=16.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -667,7 +668,7 @@ C {lab_pin.sym} 220 4560 0 1 {name=l153 sig_type=std_logic lab=VSS}
 T {leg 4 to ground (hs=0)} 290 4540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 4560 0 0 {name=MRss
 L=4
-W=8
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -678,13 +679,13 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 920 4530 0 1 {name=l154 sig_type=std_logic lab=RSS}
-C {lab_pin.sym} 880 4560 0 0 {name=l155 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 880 4560 0 0 {name=l155 sig_type=std_logic lab=NBD}
 C {lab_pin.sym} 920 4590 0 1 {name=l156 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 4560 0 1 {name=l157 sig_type=std_logic lab=VSS}
-T {dark replica of the X path: a copy of the X sink ...} 990 4540 0 0 0.2 0.2 {}
+T {dark replica of the X path: a copy of the X sink, on NBD as Ms} 990 4540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 4800 0 0 {name=MRs
 L=2
-W=4
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -701,7 +702,7 @@ C {lab_pin.sym} 220 4800 0 1 {name=l161 sig_type=std_logic lab=VSS}
 T {... with its cascode} 290 4780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 4800 0 0 {name=MRd0
 L=0.7
-W=11.2
+W=16.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -718,7 +719,7 @@ C {lab_pin.sym} 920 4800 0 1 {name=l165 sig_type=std_logic lab=VDD}
 T {... into 5 X units, gate on the cascode drain (wide-swing diode)} 990 4780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 5040 0 0 {name=MRd1
 L=0.7
-W=11.2
+W=16.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -735,7 +736,7 @@ C {lab_pin.sym} 220 5040 0 1 {name=l169 sig_type=std_logic lab=VDD}
 T {replica diode unit 2} 290 5020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 5040 0 0 {name=MRd2
 L=0.7
-W=11.2
+W=16.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -752,7 +753,7 @@ C {lab_pin.sym} 920 5040 0 1 {name=l173 sig_type=std_logic lab=VDD}
 T {replica diode unit 3} 990 5020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 5280 0 0 {name=MRd3
 L=0.7
-W=11.2
+W=16.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -769,7 +770,7 @@ C {lab_pin.sym} 220 5280 0 1 {name=l177 sig_type=std_logic lab=VDD}
 T {replica diode unit 4} 290 5260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 5280 0 0 {name=MRd4
 L=0.7
-W=11.2
+W=16.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -871,7 +872,7 @@ C {lab_pin.sym} 220 6000 0 1 {name=l201 sig_type=std_logic lab=VDD}
 T {replica diode cascode 5} 290 5980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 6000 0 0 {name=MR0
 L=0.7
-W=11.2
+W=16.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -888,7 +889,7 @@ C {lab_pin.sym} 920 6000 0 1 {name=l205 sig_type=std_logic lab=VDD}
 T {ZR: 5 units = IB into the core's replica, built like Z so dark currents cancel} 990 5980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 6240 0 0 {name=MR1
 L=0.7
-W=11.2
+W=16.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -905,7 +906,7 @@ C {lab_pin.sym} 220 6240 0 1 {name=l209 sig_type=std_logic lab=VDD}
 T {ZR unit 2} 290 6220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 6240 0 0 {name=MR2
 L=0.7
-W=11.2
+W=16.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -922,7 +923,7 @@ C {lab_pin.sym} 920 6240 0 1 {name=l213 sig_type=std_logic lab=VDD}
 T {ZR unit 3} 990 6220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 6480 0 0 {name=MR3
 L=0.7
-W=11.2
+W=16.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -939,7 +940,7 @@ C {lab_pin.sym} 220 6480 0 1 {name=l217 sig_type=std_logic lab=VDD}
 T {ZR unit 4} 290 6460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 6480 0 0 {name=MR4
 L=0.7
-W=11.2
+W=16.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1041,7 +1042,7 @@ C {lab_pin.sym} 220 7200 0 1 {name=l241 sig_type=std_logic lab=VDD}
 T {ZR cascode 5} 290 7180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 7200 0 0 {name=MT0
 L=0.7
-W=11.2
+W=16.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1058,7 +1059,7 @@ C {lab_pin.sym} 920 7200 0 1 {name=l245 sig_type=std_logic lab=VDD}
 T {top-up: 4 replica units = 4/5 IB, so the core idles at IB in both ranges} 990 7180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 7440 0 0 {name=MT1
 L=0.7
-W=11.2
+W=16.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1075,7 +1076,7 @@ C {lab_pin.sym} 220 7440 0 1 {name=l249 sig_type=std_logic lab=VDD}
 T {top-up unit 2} 290 7420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 7440 0 0 {name=MT2
 L=0.7
-W=11.2
+W=16.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1092,7 +1093,7 @@ C {lab_pin.sym} 920 7440 0 1 {name=l253 sig_type=std_logic lab=VDD}
 T {top-up unit 3} 990 7420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 7680 0 0 {name=MT3
 L=0.7
-W=11.2
+W=16.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -6,7 +6,7 @@ V {}
 S {}
 E {}
 T {resistive mirror: M6 (VDS = VC1) and M7 (VDS = VC2) in triode on one gate: I7 = (VC2/VC1) I6 + constant;} 0 -180 0 0 0.35 0.35 {}
-T {the replica M15/M16, fed IB only, makes that constant (and the dark current) for CCI2r to cancel} 0 -140 0 0 0.35 0.35 {}
+T {the replica M15/M16, fed IB only, makes that constant (and the dark current) for CCI2r to cancel; its gate REP_G sets IB through the dark-point servo (cells/dkp)} 0 -140 0 0 0.35 0.35 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 40 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -300 80 0 0 {name=p3 lab=IN}
@@ -72,7 +72,7 @@ C {lab_pin.sym} 220 240 0 1 {name=l12 sig_type=std_logic lab=VSS}
 T {follower: holds M6's drain at VC1 (flipped follower, G is its output); 8/1: VGS matching to M8r within ~2 mV sigma} 290 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 240 0 0 {name=M9
 L=2
-W=8.2
+W=4.1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -86,7 +86,7 @@ C {lab_pin.sym} 920 270 0 1 {name=l13 sig_type=std_logic lab=CORE_D}
 C {lab_pin.sym} 880 240 0 0 {name=l14 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 920 210 0 1 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 240 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {8 uA follower bias, also pulls G up on a step; its noise goes 1:1 into M6: L=2 for its 1/f (W 8.2: an L=2 lvt PMOS carries ~20% less per square than the L=1 diode)} 990 220 0 0 0.2 0.2 {}
+T {4.4 uA follower bias, also pulls G up on a step; its noise goes 1:1 into M6: L=2 for its 1/f; half the earlier 8.5 uA, so that the servo's IB is what moves the dark point (IB stays above 4 uA at ss, 85 C, 1.62 V, low R)} 990 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 480 0 0 {name=M8r
 L=1
 W=8
@@ -106,7 +106,7 @@ C {lab_pin.sym} 220 480 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {level shift VC1 + VGS8, carries IB1 into R1} 290 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 480 0 0 {name=M9r
 L=2
-W=8.2
+W=4.1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -120,7 +120,7 @@ C {lab_pin.sym} 920 510 0 1 {name=l21 sig_type=std_logic lab=VG8}
 C {lab_pin.sym} 880 480 0 0 {name=l22 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 920 450 0 1 {name=l23 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 480 0 1 {name=l24 sig_type=std_logic lab=VDD}
-T {IB1 = 8 uA (the follower current, so M8 and M8r match)} 990 460 0 0 0.2 0.2 {}
+T {IB1 = 4.4 uA (the follower current, so M8 and M8r match)} 990 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 720 0 0 {name=Rg8
 W=0.35
 L=970
@@ -228,7 +228,7 @@ C {lab_pin.sym} 220 1440 0 1 {name=l50 sig_type=std_logic lab=VSS}
 T {replica follower (as M8)} 290 1420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1440 0 0 {name=M18
 L=2
-W=8.2
+W=4.1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

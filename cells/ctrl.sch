@@ -33,14 +33,14 @@ C {lab_pin.sym} 880 0 0 0 {name=l6 sig_type=std_logic lab=VSS}
 T {0.40 MOhm: Rb/(Rt+Rb+10k) = 0.30} 990 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 240 0 0 {name=R1
 W=0.69
-L=35.4
+L=70.8
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 200 210 0 1 {name=l7 sig_type=std_logic lab=VC1}
 C {lab_pin.sym} 200 270 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 180 240 0 0 {name=l9 sig_type=std_logic lab=VSS}
-T {~17 kOhm: VC1 = IB1 * R1 ~ 0.15 V (IB1 ~8.6 uA from the core's M9r), same resistor type as the converter load (TZ ~ R/R1)} 290 220 0 0 0.2 0.2 {}
+T {~35 kOhm: VC1 = IB1 * R1 ~ 0.15 V (IB1 ~4.4 uA from the core's M9r), same resistor type as the converter load (TZ ~ R/R1)} 290 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 240 0 0 {name=C2 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 210 0 1 {name=l10 sig_type=std_logic lab=VC2}
 C {lab_pin.sym} 900 270 0 1 {name=l11 sig_type=std_logic lab=VSS}

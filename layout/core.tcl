@@ -10,7 +10,7 @@ set pair_l  2.2   ;#   and L
 set fingers 2     ;#   unit fingers a device (W/fingers each), interleaved in one row
 set fol_w   8.0   ;# M8 M17 M8r (nfet_01v8_lvt)
 set fol_l   1.0
-set src_w   8.2   ;# M9 M18 M9r (pfet_01v8_lvt)
+set src_w   4.1   ;# M9 M18 M9r (pfet_01v8_lvt)
 set src_l   2.0
 set cg_w   20.0   ;# Mcg, Cg16 (nfet_01v8 MOS caps)
 set cg_l   20.0

@@ -1,33 +1,9 @@
-// dahtia: behavioural model of the receiver (continuous-time Verilog-A, for OpenVAF).
-// Ports as subckt dahtia in netlist/dahtia.spice. benches/model.py sets every parameter at each
-// corner from runs of single blocks (model/fit.py); the defaults below are the typical corner's.
-//
-//   TZ  = g_f * k_r * (VC2/VC1) * R, block by block:
-//   IN   cci1 holds IN at VREF + vos_in with a slow Miller loop; its X device (transconductance gx)
-//        conveys the photocurrent, and its Z legs copy it with k_r = k1 (RANGE high) or k0 (low)
-//   G    the core's triode pair: gm = beta*VDS, so the current gain is gk * vc2e / vds6 with
-//        VC2 = kdiv*V(VCTRL) (the divider), vds6 = VC1 + v1os, VC1 = IB1*R1, IB1 = kib1*I(IBIAS),
-//        and vc2e = VC2 + v2os compressed as M7's VDS nears its VDSAT (vsat, nsat)
-//   R    the converter node C: rconv (res_high_po with its sources), i0, and the Z outputs on it
-//   g_f  the flipped follower: OUT = vfo + gf*V(C) through its output impedance, which forms the
-//        output pole with the comparator's 200 fF outside the model
-// Poles, each from the block that makes it:
-//   input      the X impedance (rin_mid = (cg+cc)/(gx*cc) above the hold loop) with the photodiode's
-//              1 pF outside the model, and cx; the Z legs' node tzc
-//   core       a double pole ta (the pair's gate node under its follower, and node R of cci2);
-//              M7's gate-drain capacitance against its transconductance, a right-half-plane zero
-//              kz/VC2; the second conveyor's node tb = kb/(VC2 + vb); D7 held by cci2's fast pair
-//              alone above its trim loop's band: a doublet of depth kd/VC2 at time constant td
-//   converter  rconv with cconv (the converter, the output stage's input and cci2's Z)
-//   output     rout + (lout || rhf) into the 200 fF
-// Internal signal nodes carry currents as voltages, 1 V for 1/rs A.
-// Continuous-time only: no cross, timer, transition, idtmod or absdelay. Settings (VCTRL, RANGE)
-// are constant in a run; a factor that moves with them sits inside ddt() (docs/failures.md, 14).
+// dahtia: behavioural receiver model; benches/model.py fits it at each corner (defaults: tt)
 
 `include "constants.vams"
 `include "disciplines.vams"
 
-module dahtia(VDD, VSS, IN, VREF, VCTRL, IBIAS, RANGE, OUT);
+module dahtia(VDD, VSS, IN, VREF, VCTRL, IBIAS, RANGE, OUT);   // as subckt dahtia, netlist/dahtia.spice
     inout VDD, VSS, IN, VREF, VCTRL, IBIAS, RANGE, OUT;
     electrical VDD, VSS, IN, VREF, VCTRL, IBIAS, RANGE, OUT;
     electrical g, nz, nd, na1, na2, nb, c, o1, il;
@@ -96,6 +72,8 @@ module dahtia(VDD, VSS, IN, VREF, VCTRL, IBIAS, RANGE, OUT);
     real vdd, ibias, hs, vc2, vc1, vds6, x, vc2e, gain, kr, vx, id, dl, u1, tb, y, isig;
     real izd, vcd, vth;
 
+    // Continuous-time only (no cross, timer, transition, idtmod, absdelay); VCTRL and RANGE are constant
+    // in a run, and a factor that moves with them sits inside ddt() (docs/failures.md, 14).
     analog begin
         // pins
         vdd   = V(VDD, VSS);
@@ -104,42 +82,46 @@ module dahtia(VDD, VSS, IN, VREF, VCTRL, IBIAS, RANGE, OUT);
         I(VCTRL, VSS) <+ V(VCTRL, VSS) / rctrl;
         hs    = 0.5 * (1.0 + tanh((V(RANGE, VSS) - 0.5 * vdd) / vrs));
 
-        // the gain law
-        vc2  = max(kdiv * V(VCTRL, VSS), 1e-4);
-        vc1  = kib1 * ibias * r1;
-        vds6 = vc1 + v1os;
+        // the gain law: TZ = gf * kr * (VC2/VC1) * R
+        vc2  = max(kdiv * V(VCTRL, VSS), 1e-4);              // the divider
+        vc1  = kib1 * ibias * r1;                            // IB1 * R1
+        vds6 = vc1 + v1os;                                   // M6's VDS
         x    = max(vc2 + v2os, 1e-6);
-        vc2e = x / pow(1.0 + pow(x / vsat, nsat), 1.0 / nsat);
-        gain = gk * vc2e / vds6;
-        kr   = k0 + (k1 - k0) * hs;
+        vc2e = x / pow(1.0 + pow(x / vsat, nsat), 1.0 / nsat);   // M7's VDS nearing its VDSAT
+        gain = gk * vc2e / vds6;                             // triode pair, gm = beta*VDS
+        kr   = k0 + (k1 - k0) * hs;                          // cci1's Z legs: k1 (RANGE high), k0 (low)
 
         // input conveyor: gate g of the X device, held by the amplifier and tied to X by cc
-        vx = V(IN, VREF) - vos_in;
+        // input pole: R_X = (cg+cc)/(gx*cc) above the hold loop, into the photodiode's 1 pF and cx
+        vx = V(IN, VREF) - vos_in;                           // IN held at VREF + vos_in
         I(g, VSS)  <+ go * V(g, VSS) - ga * vx + ddt(cg * V(g, VSS)) + ddt(cc * (V(g, VSS) - vx));
         I(IN, VSS) <+ gx * V(g, VSS) - ddt(cc * (V(g, VSS) - vx)) + ddt(cx * V(IN, VSS));
         id = -gx * V(g, VSS);                              // the X device's conveyed current
-        I(nz, VSS) <+ ddt(tzc * V(nz, VSS)) + V(nz, VSS) - rs * kr * id;
+        I(nz, VSS) <+ ddt(tzc * V(nz, VSS)) + V(nz, VSS) - rs * kr * id;    // Z legs' node pole
 
         // core with its conveyors
+        // doublet kd/VC2 at td: D7 held by cci2's fast pair alone above its trim loop's band
         dl = kd / vc2;
         I(nd, VSS)  <+ ddt(td * V(nd, VSS)) + V(nd, VSS) - V(nz, VSS);
         u1 = V(nz, VSS) - dl * (V(nz, VSS) - V(nd, VSS));
+        // double pole ta: the pair's gate node, cci2's node R
         I(na1, VSS) <+ ddt(ta * V(na1, VSS)) + V(na1, VSS) - u1;
         I(na2, VSS) <+ ddt(ta * V(na2, VSS)) + V(na2, VSS) - V(na1, VSS);
-        tb = kb / (vc2 + vb);
+        tb = kb / (vc2 + vb);                                // cci2's node
         I(nb, VSS)  <+ ddt(tb * V(nb, VSS)) + V(nb, VSS) - V(na2, VSS);
-        // (1 - s kz/VC2) on the last pole: s V(nb) = (V(na2) - V(nb))/tb
+        // M7's Cgd: RHP zero (1 - s kz/VC2) on the last pole, s V(nb) = (V(na2) - V(nb))/tb
         y    = V(nb, VSS) - (kz / vc2) * (V(na2, VSS) - V(nb, VSS)) / tb;
         isig = gain * y / rs;
 
-        // converter node C
+        // converter node C: rconv, i0, the Z outputs; pole rconv with cconv + cz
         izd = iq0 + iq1 * vc2 + iq2 * vc2 * vc2 + gain * (iz0_hc + (iz0_hs - iz0_hc) * hs - izr0);
         vcd = rconv * (i0 + izd);
         I(c, VSS) <+ V(c, VSS) / rconv - i0 - izd + gz * (V(c, VSS) - vcd) - isig
                      + ddt((cconv + cz) * V(c, VSS));
 
-        // output stage: vth through rout, then lout || rhf to OUT; il carries lout's current times rs
-        vth = vfo + gf * V(c, VSS);
+        // output stage, the flipped follower: vth through rout, then lout || rhf to OUT (the output pole,
+        // with the 200 fF outside the model); il carries lout's current times rs
+        vth = vfo + gf * V(c, VSS);                          // OUT at low frequency
         I(o1, VSS) <+ (V(o1, VSS) - vth) / rout;
         I(o1, OUT) <+ V(o1, OUT) / rhf + V(il, VSS) / rs;
         I(il, VSS) <+ ddt(lout / rs * V(il, VSS)) - V(o1, OUT);

@@ -8,12 +8,14 @@
 * of metal 1/2 at ~0.1 fF/um); they are dropped net by net once the blocks that they join are drawn.
 .subckt dahtia_open VDD VSS IN VREF VCTRL IBIAS RANGE OUT
 + cci1_d cci1_g core_d core_g rep_d rep_g cci2_d cci2_g cci2r_d cci2r_g fvf_d fvf_g
-+ cci2t_d cci2t_g cci2rt_d cci2rt_g
++ cci2t_d cci2t_g cci2rt_d cci2rt_g dkp_d dkp_g
 xbias  VDD VSS IBIAS PB PC NC bias
 xrng   VDD VSS RANGE HS HSB range_drv
-xcci1  VDD VSS VREF IN ZIN ZR HS HSB IBIAS NC PB PC cci1_d cci1_g cci1
+xcci1  VDD VSS VREF IN ZIN ZR HS HSB IBIAS NBD NC PB PC cci1_d cci1_g cci1
 xctrl  VDD VSS VCTRL VC1 VC2 ctrl
 xcore  VDD VSS ZIN ZR D7 D16 VC1 PB core_d core_g rep_d rep_g core
+* dark-point servo: the replica gate sets IB (NBD into cci1's X sink and its replica)
+xdkp   VDD VSS rep_g PB NBD dkp_d dkp_g dkp
 * main second conveyor: holds D7 at VC2, passes M7's current to N7, where the replica's copy of the dark
 * current is taken off; its Z feeds the converter load
 xcci2  VDD VSS VC2 D7 C N7 IBIAS PB cci2_d cci2_g cci2t_d cci2t_g cci2
@@ -38,6 +40,7 @@ Cw_pb    PB    VSS 30f
 Cw_pc    PC    VSS 20f
 Cw_ibias IBIAS VSS 20f
 Cw_nc    NC    VSS 10f
+Cw_nbd   NBD   VSS 20f
 Cw_hs    HS    VSS 10f
 Cw_hsb   HSB   VSS 10f
 * loop nets, on the driving port (NAME_d) so that stab's probe sees the load on the driving side and
@@ -56,11 +59,12 @@ Cw_fvf   fvf_d   VSS 10f
 * (cci2t), the DC loop's output to the follower's gate (cci2rt)
 Cw_cci2t  cci2t_d  VSS 2f
 Cw_cci2rt cci2rt_d VSS 2f
+Cw_dkp   dkp_d   VSS 5f
 .ends dahtia_open
 
 * the receiver as used: every loop closed
 .subckt dahtia VDD VSS IN VREF VCTRL IBIAS RANGE OUT
 xo VDD VSS IN VREF VCTRL IBIAS RANGE OUT
 + cci1_n cci1_n core_n core_n rep_n rep_n cci2_n cci2_n cci2r_n cci2r_n fvf_n fvf_n
-+ cci2t_n cci2t_n cci2rt_n cci2rt_n dahtia_open
++ cci2t_n cci2t_n cci2rt_n cci2rt_n dkp_n dkp_n dahtia_open
 .ends dahtia

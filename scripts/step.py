@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Overshoot and 50% delay of a step response: the post script of the ``step`` bench.
+"""Overshoot, 50% delay and reach of a step response: the post script of the ``step`` bench.
 
 Usage (run by signoff in the project root, after each deck run)::
 
@@ -26,14 +26,16 @@ start to T_FALL, and the falling piece is as long and starts as far before T_FAL
 record starts before T_RISE; each is measured as a single step (below).  Printed, the
 rising step first::
 
-    # rising step (photocurrent up at T_RISE): the two figures below
+    # rising step (photocurrent up at T_RISE): the three figures below
     # step: step_out.txt: rising ... mV (...), overshoot ... %, 50 % delay ... ns
     overshoot_pct = X
     delay50_ns = Y
-    # falling step (photocurrent down at T_FALL): the two figures below
+    reach_mv = Z
+    # falling step (photocurrent down at T_FALL): the three figures below
     # step: step_out.txt: falling ... mV (...), overshoot ... %, 50 % delay ... ns
     overshoot_pct = X
     delay50_ns = Y
+    reach_mv = Z
 
 Before t0 the output sits settled at its initial level; the record must end settled at
 its final level.  Definitions:
@@ -47,6 +49,8 @@ its final level.  Definitions:
   Rising and falling steps are both handled;
 * ``delay50_ns`` = time from the input's 50 % point (t0 + edge/2) to the output's first
   crossing of (initial + final)/2 after t0, in ns (linear interpolation between points).
+* ``reach_mv`` (both ways only) = |final - initial| in mV, positive for either step: how far
+  the step settles from where it started (the bench sizes it for 100 mV).
 
 The 1 % settling time (``settling_from_samples``, ``both_ways_settling``; the datasheet reads it
 from the step bench's records, the post does not print it): from the input's 50 % point to the
@@ -106,6 +110,11 @@ class StepResult:
     @property
     def step(self) -> float:
         return self.final - self.initial
+
+    @property
+    def reach_mv(self) -> float:
+        """The settled change of the output, mV, positive either way."""
+        return abs(self.step) * 1e3
 
 
 def step_from_samples(t, y, t0: float, edge: float = 1e-9, min_step: float = DEFAULT_MIN_STEP_V,
@@ -306,14 +315,16 @@ def main(argv=None) -> int:
         wd = read_wrdata(path, ncols=2, min_rows=3)
         rise, fall = both_ways_from_samples(wd.column(0), wd.column(1), args.rise_at, args.fall_at,
                                             edge=args.edge, min_step=args.min_step, source=str(path))
-        lines = [f"# rising step (photocurrent up at {args.rise_at * 1e9:.6g} ns): the two figures below",
+        lines = [f"# rising step (photocurrent up at {args.rise_at * 1e9:.6g} ns): the three figures below",
                  f"# {describe(rise, path.name)}",
                  format_figure("overshoot_pct", rise.overshoot_pct),
                  format_figure("delay50_ns", rise.delay50_ns),
-                 f"# falling step (photocurrent down at {args.fall_at * 1e9:.6g} ns): the two figures below",
+                 format_figure("reach_mv", rise.reach_mv),
+                 f"# falling step (photocurrent down at {args.fall_at * 1e9:.6g} ns): the three figures below",
                  f"# {describe(fall, path.name)}",
                  format_figure("overshoot_pct", fall.overshoot_pct),
-                 format_figure("delay50_ns", fall.delay50_ns)]
+                 format_figure("delay50_ns", fall.delay50_ns),
+                 format_figure("reach_mv", fall.reach_mv)]
         print("\n".join(lines))
         return 0
     results = []

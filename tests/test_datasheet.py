@@ -1,7 +1,8 @@
 """tools/datasheet.py: the page from a synthetic run tree with known figures; a missing or garbled input fails.
 
 The tree is written here (tests/cases/datasheet/ holds its static pieces: a values table and the two records'
-pages); every figure in it is made up and chosen so that each worst the page picks comes from a different
+pages, mismatch300_bottoms.md and crossings_known.md; mismatch300.md and crossings.md are the records' former
+format, which must fail); every figure in it is made up and chosen so that each worst the page picks comes from a different
 place than its rivals.
 """
 from __future__ import annotations
@@ -88,6 +89,9 @@ def build_tree(base: Path) -> dict:
                 step_record(d / "step_out.txt", *taus(c, hs, v))
         d = run / "spec" / "thd" / f"{c}_hs_1_vctrl_1.0"
         w(d / "post.log", f"# thd\nthd_db = {-40 + OFFSET[c] * 10}\nout_pp_mv = 301.5\n")
+        for hs in (0, 1):
+            w(run / "spec" / "thd" / f"{c}_hs_{hs}_vctrl_0.1_vpp_0.15" / "post.log",
+              f"# thd\nthd_db = {-32 + OFFSET[c] * 10 - hs}\nout_pp_mv = {134.5 + hs}\n")
         w(run / "spec" / "model" / c / "command.log",
           "error: fitted dynamics unstable at vctrl = 0.47 (a1 0.56)\n" if c == "ss_cold"
           else f"# model\ntz_err_db = {0.3 - OFFSET[c]}\ndelay_var_ns = 2.5\n")
@@ -111,6 +115,9 @@ def build_tree(base: Path) -> dict:
             w(sims / "settings" / "spec" / "tzbias" / f"{c}_hs_{hs}.0_vctrl_{v}" / "run.log",
               f"tz_dbohm_ib9 = {t + 0.95}\nbw_mhz_ib9 = 13.8\ntz_dbohm_ib10 = {t}\nbw_mhz_ib10 = 15.6\n"
               f"tz_dbohm_ib11 = {t - 0.84}\nbw_mhz_ib11 = 17.4\n")
+        for hs in (0, 1):
+            w(sims / "thd_bottom300" / "spec" / "thd" / f"{c}_hs_{hs}.0_vctrl_0.1_vpp_0.3" / "post.log",
+              f"# thd\nthd_db = {-18 + OFFSET[c] * 10 + hs}\nout_pp_mv = {220.5 + hs}\n")
         sw = {"tt": (300, 250, 299, 260), "ss_cold": (289, 197.6, 289.5, 198.9), "ff_hot": (299, 280, 298, 282)}[c]
         w(sims / "range" / "spec" / "range" / c / "run.log",
           "".join(f"range_ua_{k} = {r}\nswing_mv_{k} = {s}\n"
@@ -120,8 +127,8 @@ def build_tree(base: Path) -> dict:
           "".join(f"range_ua_{k} = {r}\nswing_mv_{k} = {s}\n"
                   for k, r, s in zip(ds.RANGE_KEYS.values(), (3.4, 7.8, 17.3, 39.0), sw)))
     docs.mkdir(parents=True)
-    shutil.copy(CASES / "mismatch300.md", docs / "mismatch300.md")
-    shutil.copy(CASES / "crossings.md", docs / "crossings.md")
+    shutil.copy(CASES / "mismatch300_bottoms.md", docs / "mismatch300.md")
+    shutil.copy(CASES / "crossings_known.md", docs / "crossings.md")
     w(img / "core_layout.png", "a stand-in: the page only links it\n")
     return {"run": run, "sims": sims, "docs": docs, "img": img, "doc": base / "datasheet.md"}
 
@@ -174,7 +181,6 @@ def test_step_table_lines_and_worsts(page):
 def test_other_sections(page):
     t, text = page
     assert "Input-referred current noise at 1 MHz: **5.50 pA/rtHz** (10.00 pW/rtHz optical" in text
-    assert "| ss_cold | -43.00 | 301.5 |" in text
     assert "| tt | hs=1 | 1.0 | -14.40 | -3.96 | 13.50 | 3.05e+03 | 8.62e+03 | 7.48e+04 |" in text
     tz = tz_of("tt", 1, 0.1)
     assert f"| tt | hs=1 | 0.1 | {tz + 0.95:.2f} / {tz:.2f} / {tz - 0.84:.2f} | +0.95 / -0.84 | 13.8 / 15.6 / 17.4 |" in text
@@ -201,16 +207,42 @@ def test_model_section_says_where_the_bench_failed(page):
     assert "| ff_hot | 1.1 | 2.5 | ran |" in text
 
 
+def test_linearity_top_bottoms_and_record(page):
+    _, text = page
+    assert "| [W] | ss_cold | hs=1, VCTRL=1.0 | 300 | -43.00 | 301.5 | row thd, at most -34 dB |" in text
+    # a miss of the bar is marked in the whole run's lines, never in the record's
+    assert "| [W] | tt | hs=0, VCTRL=0.1 | 150 | -32.00 | 134.5 | row thd_bottom, at most -34 dB **(misses)** |" in text
+    assert "| [W] | ss_cold | hs=0, VCTRL=0.1 | 150 | -35.00 | 134.5 | row thd_bottom, at most -34 dB |" in text
+    assert "| [W] | ff_hot | hs=1, VCTRL=0.1 | 150 | -41.00 | 135.5 | row thd_bottom, at most -34 dB |" in text
+    assert "| [thd_bottom300] | ss_cold | hs=0, VCTRL=0.1 | 300 | -21.00 | 220.5 | a record, no bar |" in text
+    assert "| [thd_bottom300] | ff_hot | hs=1, VCTRL=0.1 | 300 | -25.00 | 221.5 | a record, no bar |" in text
+    section = text[text.index("## Linearity"):text.index("## Supply rejection")]
+    assert section.count("| [W] |") == 9 and section.count("| [thd_bottom300] |") == 6
+    assert "[thd_bottom300] the range bottoms at 300 mV, a record that no row's bar judges" in section
+    assert "transistors, core extracted, other leaves schematic." in section
+
+
 def test_records_summaries(page):
     _, text = page
-    assert "[docs/mismatch300.md](mismatch300.md), made by `make mismatch300` (tools/mismatch300.py)" in text
-    assert "on commit 1234abc, schematic, with core extracted from its layout" in text
-    assert "| ff_hot | hs=1.0 vctrl=1.0 | 300 | 2 | 3 | -1.75 dB | +1.07 dB | 0.52 dB |" in text
-    assert "made by `make crossings` (tools/crossings.py) on commit 1234abc, on the schematic" in text
-    # least bandwidth and least step of the columns, worst THD, least headroom, largest spread: each row
-    # holds its worst in a different column
-    assert "| aa_hot_lowV | 12.5 | -30.39 | 59.4 | -1.4 | 8.8 | delay_spread_tr, headroom, thd |" in text
-    assert "| bb_cold_lowV | 16.2 | -35.91 | 94 | -2.4 | 6.1 | delay_spread_tr, headroom |" in text
+    assert "[docs/mismatch300.md](mismatch300.md), a record beside the mismatch rows, made by `make mismatch300` (tools/mismatch300.py)" in text
+    assert ("on commit 1234abc, on the **schematic, with core extracted from its layout** (the record's words: core "
+            "extracted): 300 samples at hs=1.0 vctrl=1.0 (row mismatch_tz), at ss_cold and ff_hot; 300 samples at "
+            "hs=0.0 vctrl=0.1, hs=1.0 vctrl=0.1 (row mismatch_tz_bottom), at ss_cold and ff_hot.") in text
+    assert "300 samples at the top setting" not in text
+    # every row of the record, the bottoms too
+    assert ("| ff_hot | hs=1.0 vctrl=1.0 | mismatch_tz (-1.5 to +1.5 dB) | 300 | 0 | 2 | 3 | -1.75 dB | +1.07 dB | "
+            "0.52 dB | 0.73 mV |") in text
+    assert ("| ss_cold | hs=0.0 vctrl=0.1 | mismatch_tz_bottom (-1.5 to +1.5 dB) | 300 | 1 | 0 | 2 | -1.14 dB | "
+            "+1.58 dB | 0.53 dB | 0.86 mV |") in text
+    assert "| ff_hot | hs=1.0 vctrl=0.1 | mismatch_tz_bottom" in text
+    assert ("made by `make crossings` (tools/crossings.py) on commit 1234abc, on the **core extracted from its layout, "
+            "every other leaf schematic** (the page's words: core extracted); 2 crossings.") in text
+    assert "headroom: the schematic core, build/core.spice, which the bench reads itself." in text
+    assert "thd_100mVpp (thd.thd_db at most -34); reach_95mV (step.reach_mv at least 95)" in text
+    # each row holds its worst in a different column, first in one row and last in the other
+    assert ("| aa_hot_lowV | 12.5 | -30.39 | -31.2 | -11.4 | 89.1 | -1.4 | 8.8 | bandwidth_goal, bw_floor, "
+            "delay_spread_tr, headroom, reach_95mV, thd, thd_100mVpp |") in text
+    assert "| bb_cold_lowV | 16.2 | -35.91 | -35 | -14.1 | 94 | -2.4 | 6.1 | headroom, reach_95mV |" in text
 
 
 def test_page_names_its_runs_and_netlists(page):
@@ -247,6 +279,15 @@ def test_page_names_its_runs_and_netlists(page):
     (lambda t: w(t["run"] / "spec" / "step" / "tt_hs_1_vctrl_1.0" / "post.log",
                  "overshoot_pct = 4.0\ndelay50_ns = 10.0\n"), "want a rising and a falling"),
     (lambda t: w(t["docs"] / "mismatch300.md", "# Mismatch\n\nno header line\n"), "Made by"),
+    (lambda t: (t["docs"] / "mismatch300.md").unlink(), "make mismatch300"),
+    (lambda t: shutil.copy(CASES / "mismatch300.md", t["docs"] / "mismatch300.md"), "no table with the columns"),
+    (lambda t: shutil.copy(CASES / "crossings.md", t["docs"] / "crossings.md"), "no thd_db columns at v=0.1, vpp=0.1"),
+    (lambda t: shutil.rmtree(t["run"] / "spec" / "thd" / "ss_cold_hs_0_vctrl_0.1_vpp_0.15"), "0 runs at ss_cold"),
+    (lambda t: w(t["run"] / "spec" / "thd" / "tt_hs_1_vctrl_0.1_vpp_0.15" / "post.log", "thd_db = -33.0\n"),
+     "no figure out_pp_mv"),
+    (lambda t: shutil.rmtree(t["sims"] / "thd_bottom300"), "no run at"),
+    (lambda t: shutil.rmtree(t["sims"] / "thd_bottom300" / "spec" / "thd" / "ff_hot_hs_1.0_vctrl_0.1_vpp_0.3"),
+     "0 runs at ff_hot"),
     (lambda t: w(t["run"] / "spec" / "ac" / "tt_hs_0_vctrl_0.2" / "run.log",
                  "tz_dbohm = 69.5\ntz_dbohm = 69.7\nbw_mhz = 15\npeaking_db = 0.2\n"), "different values"),
     (lambda t: shutil.copytree(t["run"] / "spec" / "ac" / "tt_hs_1_vctrl_1.0", t["run"] / "spec" / "ac" / "tt_hs_1.0_vctrl_1.00"),
@@ -373,6 +414,121 @@ def test_law_error_is_zero_on_the_law():
     assert ds.law_error_db(tz, "tt", 1, 0.1) == pytest.approx(0.5)
 
 
+# ---------------------------------------------------------------- the records' readers
+
+def page_of(tmp_path, name, edit=None):
+    text = (CASES / name).read_text()
+    return w(tmp_path / name, edit(text) if edit else text)
+
+
+def test_crossings_summary_of_the_runs_page(tmp_path):
+    words, lines = ds.crossings_summary(page_of(tmp_path, "crossings_sample.md"))
+    assert words.startswith("`make crossings` (tools/crossings.py) on commit 4178e31 with uncommitted changes, on the "
+                            "**core extracted from its layout, every other leaf schematic** (the page's words: core "
+                            "extracted); 10 crossings.")
+    assert len(lines) == 12
+    # bandwidth least at hs=1 v=0.1 here, at hs=0 v=1.0 in ff_highR_cold; the bottoms' THD and reach from either range
+    assert ("| ss_lowR_hot_lowV | 7.495 | -33.95 | -26.88 | -9.548 | 87.54 | 76.41 | 6.905 | bandwidth_goal, "
+            "delay_spread_tr, step_reach, thd, thd_100mVpp |") in lines
+    assert "| ff_highR_cold_lowV | 25.38 | -41.64 | -37.52 | -19.28 | 93.13 | -26.26 | 2.313 | headroom, step_reach |" in lines
+    assert "| ff_lowR_cold_lowV | 16.69 | -45.13 | -34.33 | -16.42 | 92.41 | 97.34 | 2.899 | step_reach |" in lines
+
+
+def test_crossings_summary_says_a_schematic_core(tmp_path):
+    path = page_of(tmp_path, "crossings_known.md", lambda t: t.replace(
+        "**core extracted from its layout, every other leaf schematic**", "**schematic**"))
+    words, _ = ds.crossings_summary(path)
+    assert "on the **schematic** (the page's words: core schematic)" in words and "core extracted" not in words
+    path = page_of(tmp_path, "crossings_known.md", lambda t: t.replace(
+        "**core extracted from its layout, every other leaf schematic**", "**the netlist**"))
+    with pytest.raises(ds.DatasheetError, match="neither that the core is extracted nor schematic"):
+        ds.crossings_summary(path)
+
+
+def _thd_page(tmp_path, a, b):
+    """The known page with the aa row's two 100 mVpp THD cells (hs=1, hs=0) set to a and b."""
+    return page_of(tmp_path, "crossings_known.md", lambda t: t.replace(
+        "| -31.2 **(misses thd_100mVpp)** | 90.1 | -33.5 **(misses thd_100mVpp)** |", f"| {a} | 90.1 | {b} |"))
+
+
+@pytest.mark.parametrize("a, b", [(-36.5, -29.25), (-29.25, -36.5)])
+def test_crossings_thd_at_the_bottoms_is_the_worse_range_in_either_order(tmp_path, a, b):
+    _, lines = ds.crossings_summary(_thd_page(tmp_path, a, b))
+    row = next(x for x in lines if x.startswith("| aa_hot_lowV |")).split(" | ")
+    assert row[3] == "-29.25" and row[4] == "-11.4"
+
+
+@pytest.mark.parametrize("a, b", [(88.5, 97.25), (97.25, 88.5)])
+def test_crossings_reach_is_the_less_range_in_either_order(tmp_path, a, b):
+    path = page_of(tmp_path, "crossings_known.md", lambda t: t.replace(
+        "| 89.1 **(misses reach_95mV)** | 1.7 | 19.7 | 91 **(misses reach_95mV)** |", f"| {a} | 1.7 | 19.7 | {b} |"))
+    _, lines = ds.crossings_summary(path)
+    row = next(x for x in lines if x.startswith("| aa_hot_lowV |")).split(" | ")
+    assert row[5] == "88.5"
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda t: t.replace("thd_db hs=0 v=0.1 vpp=0.1", "thd_db hs=0 v=0.1 vpp=0.2"), "for hs=0, 1"),
+    (lambda t: t.replace("thd_db hs=1 v=1.0 |", "thd_db hs=1 v=1.0 vpp=0.3 |"), "no thd_db columns at hs=1, v=1, no vpp"),
+    (lambda t: t.replace("reach_mv", "step_mv"), "no reach_mv columns"),
+    (lambda t: t.replace("thd_db hs=1 v=0.1 vpp=0.3", "thd_db hs=1 v=0.1 vpp=x"), "'vpp=x' is not NAME=NUMBER"),
+    (lambda t: t.replace("| 89.1 **(misses reach_95mV)** |", "| - |"), "'-' is not a figure"),
+    (lambda t: t.replace("| bb_cold_lowV | 6.1 |", "| bb_cold_lowV | 6.1 | 7 |"), "a ragged row in the delay table"),
+    (lambda t: t.replace("| bb_cold_lowV | 6.1 |", "| cc_cold_lowV | 6.1 |"), "crossing cc_cold_lowV"),
+    (lambda t: t.replace("| bb_cold_lowV | 6.1 |\n", ""), "the delay table lacks bb_cold_lowV"),
+    (lambda t: t.replace("## step", "## steps"), "no '## step' table"),
+    (lambda t: t.replace("| bb_cold_lowV | ff | low | 0 C | 1.62 V |", ""), "crossing bb_cold_lowV"),
+    (lambda t: t.replace("| crossing | fets |", "| name | fets |"), "no table of the crossings"),
+    (lambda t: t.replace("Netlist: the schematic core, build/core.spice, which the bench reads itself.\n", ""),
+     "no 'Netlist: ...' line under '## headroom'"),
+    (lambda t: t.replace("Made by", "Written by"), "Made by"),
+])
+def test_garbled_crossings_page_fails(tmp_path, edit, message):
+    with pytest.raises(ds.DatasheetError, match=re.escape(message)):
+        ds.crossings_summary(page_of(tmp_path, "crossings_known.md", edit))
+
+
+def test_missing_crossings_page_fails(tmp_path):
+    with pytest.raises(ds.DatasheetError, match="make crossings"):
+        ds.crossings_summary(tmp_path / "crossings.md")
+
+
+def test_mismatch300_summary_reads_every_row(tmp_path):
+    words, lines = ds.mismatch300_summary(page_of(tmp_path, "mismatch300_bottoms.md"))
+    assert len(lines) == 2 + 6
+    assert sum(" | mismatch_tz_bottom (" in x for x in lines) == 4
+    assert ": 300 samples at hs=1.0 vctrl=1.0 (row mismatch_tz), at ss_cold and ff_hot; 300 samples at hs=0.0 " \
+           "vctrl=0.1, hs=1.0 vctrl=0.1 (row mismatch_tz_bottom), at ss_cold and ff_hot" in words
+    assert "(the record's words: core extracted)" in words
+    # the column of the count outside may be named by the row's bounds
+    path = page_of(tmp_path, "mismatch300_bottoms.md", lambda t: t.replace("outside +-1.5 dB", "outside the row's bounds"))
+    assert ds.mismatch300_summary(path)[1] == lines
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda t: t.replace("| row (bounds) |", "| row |"), "no table with the columns"),
+    (lambda t: t.replace("| outside +-1.5 dB |", "| beyond |"), "no one 'outside ...' column"),
+    (lambda t: t.replace("| 300 | 1 | 0 | 2 |", "| 300 | 1 | 0 | two |"), "outside 'two' at ss_cold hs=0.0 vctrl=0.1"),
+    (lambda t: t.replace("| -1.04 dB |", "| -1.04 |"), "tz_dev_db min '-1.04' at ff_hot hs=0.0 vctrl=0.1"),
+    (lambda t: t.replace("| 0.43 dB | 0.84 mV |", "| 0.43 dB | nan mV |"), "d7_offset_mv sigma 'nan mV'"),
+    (lambda t: t.replace("mismatch_tz (-1.5 to +1.5 dB) | 300 | 0 | 2", "mismatch_tz | 300 | 0 | 2"),
+     "'mismatch_tz' is not 'ROW (LOW to HIGH dB)'"),
+    (lambda t: t.replace("| ff_hot | hs=0.0 vctrl=0.1 |", "| ff_hot | bottom |"), "setting 'bottom'"),
+    (lambda t: t.replace("| 0.48 dB | 0.84 mV |", "| 0.48 dB |"), "a ragged row"),
+    (lambda t: t[:t.index("| ss_cold | hs=1.0 vctrl=1.0 |")], "its table has no rows"),
+    (lambda t: t.replace("**schematic, with core extracted from its layout**", "**netlist**"), "neither that the core"),
+])
+def test_garbled_mismatch300_page_fails(tmp_path, edit, message):
+    with pytest.raises(ds.DatasheetError, match=re.escape(message)):
+        ds.mismatch300_summary(page_of(tmp_path, "mismatch300_bottoms.md", edit))
+
+
+def test_mismatch300_schematic_core(tmp_path):
+    path = page_of(tmp_path, "mismatch300_bottoms.md", lambda t: t.replace(
+        "**schematic, with core extracted from its layout**", "**schematic**"))
+    assert "(the record's words: core schematic)" in ds.mismatch300_summary(path)[0]
+
+
 # ---------------------------------------------------------------- the runs it reads are the ones made
 
 def test_make_datasheet_runs_the_sim_commands():
@@ -398,3 +554,17 @@ def test_benches_print_the_figures_read():
     for k in ds.RANGE_KEYS.values():
         assert f'echo "range_ua_{k} = ' in rng and f'echo "swing_mv_{k} = ' in rng
     assert "wrdata noise_spec.txt inoise_spectrum onoise_spectrum" in (ROOT / "benches" / "noise.sp").read_text()
+
+
+def test_linearity_settings_are_the_rows_and_the_decks():
+    import tomllib
+    conf = tomllib.loads((ROOT / "signoff" / "dahtia.toml").read_text())
+    limits = tomllib.loads((ROOT / conf["include"]).read_text())
+    rows = {r["name"]: r for r in limits.get("spec", []) + conf.get("spec", [])}
+    hs, v, vpp = ds.THD_TOP
+    assert rows["thd"]["figure"] == rows["thd_bottom"]["figure"] == "thd.thd_db"
+    assert rows["thd"]["at"] == {"hs": hs, "vctrl": v} and rows["thd"]["max"] == ds.THD_MAX_DB
+    assert rows["thd_bottom"]["at"] == {"hs": [0, 1], "vctrl": ds.THD_BOTTOM_VCTRL, "vpp": ds.THD_BOTTOM_VPP}
+    assert rows["thd_bottom"]["max"] == ds.THD_MAX_DB
+    assert re.search(rf"^\.param .*\bvpp={vpp}\b", (ROOT / "benches" / "thd.sp").read_text(), re.M)
+    assert f"--at vpp={ds.THD_RECORD_VPP}" in ds.SIM_COMMANDS["thd_bottom300"]

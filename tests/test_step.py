@@ -328,15 +328,16 @@ def test_cli_both_ways_prints_rising_then_falling(tmp_path, tools, rising_rings)
     res = tools.run_script("step.py", ["--rise-at", "300e-9", "--fall-at", "1.5e-6"], tmp_path)
     assert res.returncode == 0, res.stderr
     figs = tools.figures(res.stdout)
-    assert [n for n, _ in figs] == ["overshoot_pct", "delay50_ns", "overshoot_pct", "delay50_ns"]
-    os_rise, os_fall = figs[0][1], figs[2][1]
+    assert [n for n, _ in figs] == ["overshoot_pct", "delay50_ns", "reach_mv"] * 2
+    os_rise, os_fall = figs[0][1], figs[3][1]
     expected = (os_of(0.5), 0.0) if rising_rings else (0.0, os_of(0.5))
     assert (os_rise, os_fall) == pytest.approx(expected, abs=0.05)
+    assert (figs[2][1], figs[5][1]) == pytest.approx((100.0, 100.0), abs=1e-3)
     lines = res.stdout.splitlines()
     assert lines[0].startswith("# rising step (photocurrent up at 300 ns)")
     assert lines[1].startswith("# step: step_out.txt: rising 100 mV")
-    assert lines[4].startswith("# falling step (photocurrent down at 1500 ns)")
-    assert lines[5].startswith("# step: step_out.txt: falling -100 mV")
+    assert lines[5].startswith("# falling step (photocurrent down at 1500 ns)")
+    assert lines[6].startswith("# step: step_out.txt: falling -100 mV")
 
 
 @pytest.mark.parametrize("args, message", [
@@ -386,6 +387,64 @@ def test_ngspice_record_both_ways(tmp_path, tools):
                            tmp_path)
     assert res.returncode != 0
     assert "swapped edge" in res.stderr
+
+
+# ---- reach: the settled change of OUT at each edge, mV, positive ----
+
+def reach_figures(stdout: str, tools) -> tuple[float, float]:
+    figs = tools.figures(stdout)
+    assert [n for n, _ in figs] == ["overshoot_pct", "delay50_ns", "reach_mv"] * 2
+    return figs[2][1], figs[5][1]
+
+
+@pytest.mark.parametrize("sizes", [(0.1, 0.08), (0.08, 0.1)])
+def test_reach_unequal_between_edges_in_either_order(tmp_path, tools, sizes):
+    """A falling step that comes back short (or long) of the rise: each reach is its own edge's."""
+    up, down = sizes
+    t = both_ways_axis(seed=40)
+    y = 0.3 + up * shifted(LAG(12e-9), t, T_RISE) - down * shifted(LAG(12e-9), t, T_FALL)
+    rise, fall = step.both_ways_from_samples(t, y, T_RISE, T_FALL, EDGE)
+    assert (rise.reach_mv, fall.reach_mv) == pytest.approx((1e3 * up, 1e3 * down), abs=1e-3)
+    tools.write_wrdata(tmp_path / "step_out.txt", [t, y])
+    res = tools.run_script("step.py", ["--rise-at", "300e-9", "--fall-at", "1.5e-6"], tmp_path)
+    assert res.returncode == 0, res.stderr
+    assert reach_figures(res.stdout, tools) == pytest.approx((1e3 * up, 1e3 * down), abs=1e-3)
+
+
+def test_reach_is_the_settled_level_not_the_peak():
+    """A ringing step (16 % overshoot) reaches its final level, not its peak."""
+    t = both_ways_axis(seed=41)
+    ring = UNDERDAMPED(0.5, 2 * np.pi * 25e6)
+    rise, fall = step.both_ways_from_samples(t, up_and_down(t, ring, ring, size=0.06), T_RISE, T_FALL, EDGE)
+    assert rise.overshoot_pct == pytest.approx(os_of(0.5), abs=0.05)
+    assert (rise.reach_mv, fall.reach_mv) == pytest.approx((60.0, 60.0), abs=1e-3)
+
+
+@pytest.mark.parametrize("record, expected", [
+    ("reach_even.txt", (80.0, 80.0)),      # 80 mV each way: prints 80, not 40 or 160
+    ("reach_short.txt", (100.0, 80.0)),    # the falling step compressed
+    ("reach_long.txt", (80.0, 100.0)),     # the same, the other way round
+])
+def test_ngspice_rc_reach(tmp_path, tools, record, expected):
+    tools.run_ngspice(tools.cases / "step_reach.cir", tmp_path)
+    res = tools.run_script("step.py", ["--rise-at", "200e-9", "--fall-at", "800e-9", "--file", record], tmp_path)
+    assert res.returncode == 0, res.stderr
+    assert reach_figures(res.stdout, tools) == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.parametrize("content, message", [
+    (None, "not found"),
+    ("", "empty"),
+    (" 0 0.3\n 1e-6 0.4\n 2e-6 x\n", "not a number"),
+    (" 0 0.3\n 1e-6 0.4 0.4\n 2.7e-6 0.3\n", "ragged row"),
+])
+def test_reach_missing_or_garbled_record_fails(tmp_path, tools, content, message):
+    if content is not None:
+        (tmp_path / "step_out.txt").write_text(content)
+    res = tools.run_script("step.py", ["--rise-at", "300e-9", "--fall-at", "1.5e-6"], tmp_path)
+    assert res.returncode != 0
+    assert message in res.stderr
+    assert tools.figures(res.stdout) == []
 
 
 def test_step_bench_and_its_post_agree(tools):

@@ -178,3 +178,29 @@ def test_ngspice_polynomial_distortion(tmp_path, tools):
     res = tools.run_script("thd.py", [], tmp_path)
     assert res.returncode == 0, res.stderr
     assert dict(tools.figures(res.stdout))["thd_db"] == pytest.approx(expected, abs=0.05)
+
+
+# ---- the thd bench's sizing: vpp peak-to-peak at OUT ----
+
+def thd_bench_on_a_linear_dut(tmp_path, tools, extra_param: str | None) -> dict:
+    """benches/thd.sp with subckt dahtia replaced by a linear 10 kOhm stand-in; extra_param, as signoff
+    adds a row's parameter, comes after the deck's own .param line."""
+    deck = (tools.root / "benches" / "thd.sp").read_text()
+    include = ".include ../netlist/dahtia.spice\n"
+    assert deck.count(include) == 1
+    deck = deck.replace(include, f".include {tools.cases / 'thd_linear_dut.spice'}\n")
+    if extra_param:
+        deck = deck.replace(".control\n", extra_param + "\n.control\n", 1)
+    (tmp_path / "thd.sp").write_text(deck)
+    tools.run_ngspice(tmp_path / "thd.sp", tmp_path)
+    res = tools.run_script("thd.py", [], tmp_path)
+    assert res.returncode == 0, res.stderr
+    return dict(tools.figures(res.stdout))
+
+
+@pytest.mark.parametrize("extra_param, pp_mv", [(None, 300.0), (".param vpp=0.15", 150.0)])
+def test_thd_bench_sizes_for_vpp(tmp_path, tools, extra_param, pp_mv):
+    """The deck's default is the locked row's 300 mV; a vpp set after it (the bottom row's 150 mV) wins."""
+    figs = thd_bench_on_a_linear_dut(tmp_path, tools, extra_param)
+    assert figs["out_pp_mv"] == pytest.approx(pp_mv, rel=2e-3)
+    assert figs["thd_db"] < -80

@@ -4,11 +4,11 @@
 Inputs, each a folder that signoff writes (spec/BENCH/CORNER[_NAME_VALUE...]/ with each run's deck, log and
 data, and spec/values.csv):
 
-* ``--run`` (build/signoff/dahtia): the whole ``signoff run signoff/dahtia.toml``: ac, step, noise, thd, power,
-  the model bench and every row's values;
-* ``--sims`` (build/datasheet): the datasheet's own ``signoff sim`` runs of the benches that no row runs (the
+* ``--run`` (build/signoff/dahtia): the whole ``signoff run signoff/dahtia.toml``: ac, step, noise, thd (the top
+  setting and the range bottoms), power, the model bench and every row's values;
+* ``--sims`` (build/datasheet): the datasheet's own ``signoff sim`` runs at settings that no row runs (the
   commands are SIM_COMMANDS below; ``make datasheet`` runs them, then this script): psrr and tzbias at the four
-  extreme settings, range at every corner and at 1.62 V and 85 C;
+  extreme settings, range at every corner and at 1.62 V and 85 C, thd at the range bottoms at 300 mVpp;
 * ``--docs`` (docs): the records docs/mismatch300.md and docs/crossings.md, summarised with a link;
 * docs/img/core_layout.png (``make layout-png``), shown as it is.
 
@@ -53,14 +53,23 @@ SIM_COMMANDS = {
     "range": "signoff sim signoff/dahtia.toml range -j 2 --corner tt,ss_cold,ff_hot --out build/datasheet/range",
     "range_hot": "signoff sim signoff/dahtia.toml range -j 2 --corner ss_cold,ff_hot --at vdd=1.62 --at temp=85 "
                  "--out build/datasheet/range_hot",
+    "thd_bottom300": "signoff sim signoff/dahtia.toml thd -j 2 --corner tt,ss_cold,ff_hot --at hs=0,1 --at vctrl=0.1 "
+                     "--at vpp=0.3 --out build/datasheet/thd_bottom300",
 }
 SOURCES = ["cells", "netlist", "benches", "layout", "scripts", "model", "signoff/dahtia.toml", "signoff/dahtia.limits.toml"]
 RANGE_KEYS = {(1, 1.0): "hs1_vctrl1p0", (1, 0.1): "hs1_vctrl0p1", (0, 1.0): "hs0_vctrl1p0", (0, 0.1): "hs0_vctrl0p1"}
 PSRR_F = [("100k", "100 kHz"), ("1m", "1 MHz"), ("10m", "10 MHz")]
+# thd bench settings (signoff/dahtia.toml; tests/test_datasheet.py holds them alike)
+THD_TOP = (1, 1.0, 0.3)                      # row thd: the deck's own vpp
+THD_BOTTOM_VCTRL = 0.1
+THD_BOTTOM_VPP = 0.15                        # row thd_bottom
+THD_RECORD_VPP = 0.3                         # [thd_bottom300]: a record, no row's bar
+THD_MAX_DB = -34.0                           # rows thd and thd_bottom
 IBIAS_UA = [9, 10, 11]
 
 _FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$", re.M)
 _NUMBER = re.compile(r"^[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?$")
+_NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class DatasheetError(Exception):
@@ -317,6 +326,28 @@ def range_table(tree: Tree, corner: str, **params) -> dict:
     return {s: (need(vals, f"range_ua_{k}", log), need(vals, f"swing_mv_{k}", log)) for s, k in RANGE_KEYS.items()}
 
 
+def thd_lines(run: Tree, record: Tree, corners) -> list[dict]:
+    """Every thd run the page shows: the whole run's top setting and range bottoms (rows thd and thd_bottom),
+    then the record's bottoms at 300 mVpp. Each: run tag, corner, hs, vctrl, vpp, thd_db, out_pp_mv, bar."""
+    out = []
+
+    def add(tag, tree, c, hs, v, vpp, bar, named):
+        """named: the folder names vpp (a setting of the run), else the deck's own vpp"""
+        d = tree.run("thd", c, hs=hs, vctrl=v, **({"vpp": vpp} if named else {}))
+        p = figures(d / "post.log")
+        out.append({"run": tag, "corner": c, "hs": hs, "vctrl": v, "vpp": vpp, "bar": bar,
+                    "thd_db": need(p, "thd_db", d / "post.log"), "out_pp_mv": need(p, "out_pp_mv", d / "post.log")})
+
+    for c in corners:
+        add("W", run, c, *THD_TOP, f"row thd, at most {THD_MAX_DB:g} dB", False)
+        for hs in RANGES:
+            add("W", run, c, hs, THD_BOTTOM_VCTRL, THD_BOTTOM_VPP, f"row thd_bottom, at most {THD_MAX_DB:g} dB", True)
+    for c in corners:
+        for hs in RANGES:
+            add("thd_bottom300", record, c, hs, THD_BOTTOM_VCTRL, THD_RECORD_VPP, "a record, no bar", True)
+    return out
+
+
 def markdown_tables(text: str) -> list[tuple[list[str], list[list[str]], str]]:
     """Every Markdown table of a page: (header cells, body rows, the '## ' heading above it)."""
     out, heading, lines = [], "", text.splitlines()
@@ -344,70 +375,184 @@ def made_by(text: str, path: Path) -> tuple[str, str, str]:
     return m.group(1), m.group(2), m.group(3)
 
 
+def core_kind(net: str, path: Path) -> str:
+    """'extracted' or 'schematic': the core as a record's own netlist words name it."""
+    if re.search(r"\bcore\b[^,;]*\bextracted\b", net):
+        return "extracted"
+    if "extracted" not in net and "schematic" in net:
+        return "schematic"
+    raise DatasheetError(f"{path}: its netlist words **{net}** say neither that the core is extracted nor schematic")
+
+
 def mismatch300_summary(path: Path) -> tuple[str, list[str]]:
+    """(what the record covers and who made it, the summary table): every row of its table."""
     if not path.is_file():
         raise DatasheetError(f"no {path}: run `make mismatch300`")
     text = path.read_text()
     cmd, commit, net = made_by(text, path)
-    want = ["corner", "setting", "samples", "dead", "outside +-1.5 dB", "tz_dev_db min", "max", "sigma"]
+    want = ["corner", "setting", "row (bounds)", "samples", "no value", "dead", "tz_dev_db min", "max", "sigma",
+            "d7_offset_mv sigma"]
     for head, body, _ in markdown_tables(text):
-        if head[:2] == ["corner", "setting"] and all(w in head for w in want):
-            idx = [head.index(w) for w in want]
-            if not body:
-                break
-            lines = ["| " + " | ".join(r[i] for i in idx) + " |" for r in body if len(r) == len(head)]
-            if len(lines) != len(body):
+        if head[:2] != ["corner", "setting"] or not all(w in head for w in want):
+            continue
+        out_col = [i for i, h in enumerate(head) if h.startswith("outside ")]
+        if len(out_col) != 1:
+            raise DatasheetError(f"{path}: no one 'outside ...' column in its table")
+        if not body:
+            raise DatasheetError(f"{path}: its table has no rows")
+        idx = {w: head.index(w) for w in want}
+        lines, cover = [], {}
+        for r in body:
+            if len(r) != len(head):
                 raise DatasheetError(f"{path}: a ragged row in its table")
-            return (f"{cmd} on commit {commit}, {net}",
-                    ["| corner | setting | samples | dead | outside +-1.5 dB | TZ deviation least | greatest | sigma |",
-                     "|---|---|---|---|---|---|---|---|"] + lines)
-    raise DatasheetError(f"{path}: no table with the columns {', '.join(want)}")
+            cell = {w: r[i] for w, i in idx.items()}
+            cell["outside"] = r[out_col[0]]
+            if not re.fullmatch(rf"(?:\w+={_NUM})(?: \w+={_NUM})*", cell["setting"]):
+                raise DatasheetError(f"{path}: setting {cell['setting']!r} is not NAME=NUMBER ...")
+            m = re.fullmatch(rf"(\w+) \(({_NUM}) to ({_NUM}) dB\)", cell["row (bounds)"])
+            if not m:
+                raise DatasheetError(f"{path}: {cell['row (bounds)']!r} is not 'ROW (LOW to HIGH dB)'")
+            for w in ("samples", "no value", "dead", "outside"):
+                if not re.fullmatch(r"\d+", cell[w]):
+                    raise DatasheetError(f"{path}: {w} {cell[w]!r} at {cell['corner']} {cell['setting']} is not a count")
+            for w, unit in (("tz_dev_db min", "dB"), ("max", "dB"), ("sigma", "dB"), ("d7_offset_mv sigma", "mV")):
+                if not re.fullmatch(rf"{_NUM} {unit}", cell[w]):
+                    raise DatasheetError(f"{path}: {w} {cell[w]!r} at {cell['corner']} {cell['setting']} is not "
+                                         f"a figure in {unit}")
+            c = cover.setdefault(m.group(1), {"settings": [], "corners": [], "samples": set()})
+            for key, val in (("settings", cell["setting"]), ("corners", cell["corner"])):
+                if val not in c[key]:
+                    c[key].append(val)
+            c["samples"].add(int(cell["samples"]))
+            lines.append(f"| {cell['corner']} | {cell['setting']} | {cell['row (bounds)']} | {cell['samples']} | "
+                         f"{cell['no value']} | {cell['dead']} | {cell['outside']} | {cell['tz_dev_db min']} | "
+                         f"{cell['max']} | {cell['sigma']} | {cell['d7_offset_mv sigma']} |")
+        kind = core_kind(net, path)
+        words = "; ".join(
+            f"{' to '.join(str(n) for n in sorted({min(c['samples']), max(c['samples'])}))} samples at "
+            f"{', '.join(c['settings'])} (row {row}), at {' and '.join(c['corners'])}"
+            for row, c in cover.items())
+        return (f"{cmd} on commit {commit}, on the **{net}** (the record's words: core {kind}): {words}",
+                ["| corner | setting | row (bounds) | samples | no value | dead | outside the bounds | "
+                 "TZ deviation least | greatest | sigma | D7 offset sigma |",
+                 "|---|---|---|---|---|---|---|---|---|---|---|"] + lines)
+    raise DatasheetError(f"{path}: no table with the columns {', '.join(want)}, outside ...")
 
 
 def _lead_number(cell: str, path: Path) -> float:
-    m = re.match(r"^\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)", cell)
+    m = re.match(rf"^\s*({_NUM})", cell)
     if not m:
         raise DatasheetError(f"{path}: {cell!r} is not a figure")
     return float(m.group(1))
 
 
+def column_setting(head: str, path: Path) -> tuple[str, dict[str, float]]:
+    """'thd_db hs=1 v=0.1 vpp=0.1' -> ('thd_db', {'hs': 1.0, 'v': 0.1, 'vpp': 0.1})."""
+    name, *parts = head.split()
+    out = {}
+    for part in parts:
+        m = re.fullmatch(rf"(\w+)=({_NUM})", part)
+        if not m:
+            raise DatasheetError(f"{path}: column {head!r}: {part!r} is not NAME=NUMBER")
+        out[m.group(1)] = float(m.group(2))
+    return name, out
+
+
+def _at(setting: dict[str, float], want: dict) -> bool:
+    """want: NAME -> number, or None where the column must not set NAME (the deck's own value)."""
+    return all((k not in setting) if v is None else (k in setting and abs(setting[k] - v) < 1e-9)
+               for k, v in want.items())
+
+
+# (bench, figure, the columns' settings, ranges they must hold, pick, words)
+CROSSING_COLUMNS = [
+    ("ac", "bw_mhz", {}, None, min, "least bandwidth (MHz)"),
+    ("thd", "thd_db", {"hs": 1, "v": 1.0, "vpp": None}, {1}, max, "THD at the top, 300 mVpp (dB)"),
+    ("thd", "thd_db", {"v": 0.1, "vpp": 0.1}, {0, 1}, max, "THD at the range bottoms, 100 mVpp, worse of hs=0/1 (dB)"),
+    ("thd", "thd_db", {"v": 0.1, "vpp": 0.3}, {0, 1}, max, "same at 300 mVpp, recorded (dB)"),
+    ("step", "reach_mv", {"v": 0.1}, {0, 1}, min, "step reach at the range bottoms, less of hs=0/1 (mV)"),
+    ("headroom", "headroom_mv", {}, None, min, "least headroom (mV)"),
+    ("delay", "delay_spread_ns", {}, None, max, "delay spread (ns)"),
+]
+
+
+def section_netlists(text: str) -> dict[str, str]:
+    """'## BENCH' -> the words of its 'Netlist: ...' line."""
+    out, heading = {}, ""
+    for line in text.splitlines():
+        if line.startswith("## "):
+            heading = line[3:].strip()
+        m = re.match(r"^Netlist: (.+?)\.?\s*$", line)
+        if m and heading and heading not in out:
+            out[heading] = m.group(1)
+    return out
+
+
 def crossings_summary(path: Path) -> tuple[str, list[str]]:
-    """Per crossing: the least of each figure over the columns of its bench's table, and the rows missed."""
+    """Per crossing: the worst of each figure over the columns that CROSSING_COLUMNS picks, and the rows and
+    marks missed."""
     if not path.is_file():
         raise DatasheetError(f"no {path}: run `make crossings`")
     text = path.read_text()
     cmd, commit, net = made_by(text, path)
-    tables = {heading: (head, body) for head, body, heading in markdown_tables(text)
+    kind = core_kind(net, path)
+    all_tables = markdown_tables(text)
+    listed = [r[0] for head, body, _ in all_tables if head[:2] == ["crossing", "fets"] for r in body]
+    if not listed:
+        raise DatasheetError(f"{path}: no table of the crossings (crossing | fets | ...)")
+    if len(set(listed)) != len(listed):
+        raise DatasheetError(f"{path}: a crossing listed twice")
+    tables = {heading: (head, body) for head, body, heading in all_tables
               if head and head[0] == "crossing" and heading}
-    cols = [("ac", "bw_mhz", min, "least bandwidth (MHz)"), ("thd", "thd_db", max, "THD (dB)"),
-            ("step", "step_mv", min, "100 mV step reached at the range bottoms (mV)"),
-            ("headroom", "headroom_mv", min, "least headroom (mV)"), ("delay", "delay_spread_ns", max, "delay spread (ns)")]
-    per: dict[str, dict] = {}
-    for bench, fig, pick, _ in cols:
+    per: dict[str, dict] = {c: {"misses": set()} for c in listed}
+    for k, (bench, fig, want, ranges, pick, words) in enumerate(CROSSING_COLUMNS):
         if bench not in tables:
             raise DatasheetError(f"{path}: no '## {bench}' table")
         head, body = tables[bench]
-        idx = [i for i, h in enumerate(head) if h.split()[0] == fig]
-        if not idx:
-            raise DatasheetError(f"{path}: the {bench} table has no {fig} column")
+        cols = []
+        for i, h in enumerate(head[1:], 1):
+            name, setting = column_setting(h, path)
+            if name == fig and _at(setting, want):
+                cols.append((i, setting))
+        what = ", ".join(f"{n}={v:g}" if v is not None else f"no {n}" for n, v in want.items()) or "any setting"
+        if not cols or (ranges is not None and {int(s.get("hs", -1)) for _, s in cols} != ranges):
+            raise DatasheetError(f"{path}: the {bench} table has no {fig} columns at {what}"
+                                 + (f" for hs={', '.join(map(str, sorted(ranges)))}" if ranges else ""))
+        seen = set()
         for r in body:
             if len(r) != len(head):
                 raise DatasheetError(f"{path}: a ragged row in the {bench} table")
-            d = per.setdefault(r[0], {"misses": set()})
-            d[fig] = pick(_lead_number(r[i], path) for i in idx)
+            if r[0] not in per or r[0] in seen:
+                raise DatasheetError(f"{path}: the {bench} table's crossing {r[0]} is not one of the listed once")
+            seen.add(r[0])
+            per[r[0]][k] = pick(_lead_number(r[i], path) for i, _ in cols)
+        if seen != set(per):
+            raise DatasheetError(f"{path}: the {bench} table lacks {', '.join(sorted(set(per) - seen))}")
     for head, body in tables.values():
         for r in body:
             for cell in r[1:]:
-                for m in re.finditer(r"\(misses (\w+)\)", cell):
-                    per.setdefault(r[0], {"misses": set()})["misses"].add(m.group(1))
-    lines = ["| crossing | " + " | ".join(c[3] for c in cols) + " | rows missed |",
-             "|---|" + "---|" * len(cols) + "---|"]
+                for m in re.finditer(r"\(misses ([^)]*)\)", cell):
+                    per.setdefault(r[0], {"misses": set()})["misses"].update(x.strip() for x in m.group(1).split(","))
+    nets = section_netlists(text)
+    benches = list(dict.fromkeys(c[0] for c in CROSSING_COLUMNS))
+    for b in benches:
+        if b not in nets:
+            raise DatasheetError(f"{path}: no 'Netlist: ...' line under '## {b}'")
+    by_net: dict[str, list[str]] = {}
+    for b in benches:
+        by_net.setdefault(nets[b], []).append(b)
+    lines = ["| crossing | " + " | ".join(c[5] for c in CROSSING_COLUMNS) + " | rows and marks missed |",
+             "|---|" + "---|" * len(CROSSING_COLUMNS) + "---|"]
     for name, d in per.items():
-        if any(c[1] not in d for c in cols):
-            raise DatasheetError(f"{path}: crossing {name} lacks a figure in one of the tables")
-        lines.append(f"| {name} | " + " | ".join(f"{d[c[1]]:.4g}" for c in cols) + " | "
+        lines.append(f"| {name} | " + " | ".join(f"{d[k]:.4g}" for k in range(len(CROSSING_COLUMNS))) + " | "
                      + (", ".join(sorted(d["misses"])) or "none") + " |")
-    return f"{cmd} on commit {commit}, on the {net}", lines
+    marks = re.findall(r"(\w+): (\w+\.\w+) (at most|at least) (\S+) at ", text)
+    words = (f"{cmd} on commit {commit}, on the **{net}** (the page's words: core {kind}); {len(per)} crossings. "
+             "Netlists as the page's tables name them: "
+             + "; ".join(f"{', '.join(bs)}: {n}" for n, bs in by_net.items()) + "."
+             + (" The page's own marks, not rows: " + "; ".join(f"{m[0]} ({m[1]} {m[2]} {m[3]})" for m in marks) + "."
+                if marks else ""))
+    return words, lines
 
 
 # ---------------------------------------------------------------- plots
@@ -548,6 +693,7 @@ def make_page(run: Tree, sims: dict[str, Tree], docs: Path, img: Path, corners: 
     tzb = tzbias_table(sims["settings"], corners)
     rng = {c: range_table(sims["range"], c) for c in corners}
     hot = {c: range_table(sims["range_hot"], c, **HOT_LOWV) for c in ("ss_cold", "ff_hot") if c in corners}
+    thd = thd_lines(run, sims["thd_bottom300"], corners)
     m300 = mismatch300_summary(docs / "mismatch300.md")
     cross = crossings_summary(docs / "crossings.md")
     layout_png = img / "core_layout.png"
@@ -655,13 +801,18 @@ def make_page(run: Tree, sims: dict[str, Tree], docs: Path, img: Path, corners: 
     else:
         L += ["Not on this page: the noise row runs at tt only, and tt is not among this page's corners.", ""]
 
-    L += ["## Linearity", "", f"[W] thd bench (benches/thd.sp, scripts/thd.py): a 1 MHz photocurrent, fully "
-          f"modulated, sized for 300 mV peak-to-peak at OUT, hs=1, VCTRL=1.0, {short}.", "",
-          "| corner | THD (dB) | OUT peak-to-peak (mV) |", "|---|---|---|"]
-    for c in corners:
-        d = run.run("thd", c, hs=1, vctrl=1.0)
-        p = figures(d / "post.log")
-        L.append(f"| {c} | {f2(need(p, 'thd_db', d / 'post.log'))} | {need(p, 'out_pp_mv', d / 'post.log'):.1f} |")
+    L += ["## Linearity", "",
+          "A 1 MHz photocurrent, fully modulated, sized from the setting's own TZ for vpp peak-to-peak at OUT "
+          "(benches/thd.sp, its .param vpp; scripts/thd.py). [W] thd bench at the top setting (row thd, the deck's "
+          f"own vpp, {THD_TOP[2] * 1e3:.0f} mV) and at the range bottoms, VCTRL={THD_BOTTOM_VCTRL} (row thd_bottom, "
+          f"{THD_BOTTOM_VPP * 1e3:.0f} mV), both at most {THD_MAX_DB:g} dB; [thd_bottom300] the range bottoms at "
+          f"{THD_RECORD_VPP * 1e3:.0f} mV, a record that no row's bar judges; {short}.", "",
+          "| run | corner | setting | vpp (mV) | THD (dB) | OUT peak-to-peak (mV) | judged by |",
+          "|---|---|---|---|---|---|---|"]
+    for t in thd:
+        L.append(f"| [{t['run']}] | {t['corner']} | hs={t['hs']}, VCTRL={t['vctrl']} | {t['vpp'] * 1e3:.0f} | "
+                 f"{f2(t['thd_db'])} | {t['out_pp_mv']:.1f} | {t['bar']}"
+                 + (" **(misses)**" if t["run"] == "W" and t["thd_db"] > THD_MAX_DB else "") + " |")
     L += [""]
 
     L += ["## Supply rejection", "",
@@ -746,10 +897,12 @@ def make_page(run: Tree, sims: dict[str, Tree], docs: Path, img: Path, corners: 
           "| corner | tz_err_db | delay_var_ns | bench |", "|---|---|---|---|"] + model_lines(run, corners) + [""]
 
     L += ["## Records outside the sign-off", "",
-          f"[docs/mismatch300.md](mismatch300.md), made by {m300[0]}: 300 samples at the top setting (the rows hold 40).",
+          f"[docs/mismatch300.md](mismatch300.md), a record beside the mismatch rows, made by {m300[0]}.",
           ""] + m300[1] + ["",
-          f"[docs/crossings.md](crossings.md), made by {cross[0]}: the benches at the crossings of process, 1.62 V, "
-          "temperature and R outside the locked corners; least or worst of each bench's settings.", ""] + cross[1] + [""]
+          f"[docs/crossings.md](crossings.md), made by {cross[0]} The benches at the crossings of process, 1.62 V, "
+          "temperature and R outside the locked corners; per crossing the worst of each bench's settings that a "
+          "column names (THD at the range bottoms at 100 mVpp judged by the page's mark; at 300 mVpp recorded "
+          "only).", ""] + cross[1] + [""]
 
     L += ["## Layout of the core", "",
           "The drawn core (layout/core.tcl, Magic); docs/img/core_layout.png is drawn by `make layout-png` from "

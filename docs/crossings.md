@@ -1,6 +1,8 @@
 # Runs at the crossings outside the locked corners
 
-Made by `make crossings` (tools/crossings.py) on commit 65bd63f, on the **schematic** (the leaf netlists that `make` writes, with the estimated wire loads of netlist/dahtia.spice; no layout), one plain ngspice run per bench and setting with the kit's models of the crossing. A figure in bold misses a row of signoff/dahtia.toml that holds at every corner (named). Worst value of each run: the smallest headroom, the larger of the two delay spreads (rising and falling).
+Made by `make crossings` (tools/crossings.py) on commit 4178e31 with uncommitted changes, on the **core extracted from its layout, every other leaf schematic** (the leaves that signoff's rows simulate: build/crossings/extracted/ from `signoff extract`, build/CELL.spice, with the estimated wire loads of netlist/dahtia.spice), one plain ngspice run per bench and setting with the kit's models of the crossing. The headroom bench alone takes the schematic core (its probes name the schematic's devices); each bench's table names its netlist. A figure in bold misses a row of signoff/dahtia.toml that holds at every corner, or one of this page's marks (below). Worst value of each run: the smallest headroom, the smaller of the two step reaches (rising and falling), the larger of the two delay spreads.
+
+Marks, this page's own and not rows of the configuration: thd_100mVpp: thd.thd_db at most -34 at hs = [0, 1], vctrl = 0.1, vpp = 0.1 (THD at the range bottoms, 100 mV peak-to-peak at OUT); reach_95mV: step.reach_mv at least 95 at hs = [0, 1], vctrl = 0.1 (the smaller of the rising and the falling step's settled change, for a step sized for 100 mV).
 
 | crossing | fets | R and C | temp | vdd |
 |---|---|---|---|---|
@@ -12,71 +14,93 @@ Made by `make crossings` (tools/crossings.py) on commit 65bd63f, on the **schema
 | sf_lowR_hot_lowV | sf | low | 85 C | 1.62 V |
 | ff_highR_cold_lowV | ff | high | 0 C | 1.62 V |
 | ff_lowR_cold_lowV | ff | low | 0 C | 1.62 V |
+| ff_highR_hot_lowV | ff | high | 85 C | 1.62 V |
+| ff_lowR_hot_lowV | ff | low | 85 C | 1.62 V |
 
 ## ac
 
+Netlist: the drawn core's extraction.
+
 | crossing | tz_dbohm hs=1 v=1.0 | bw_mhz hs=1 v=1.0 | peaking_db hs=1 v=1.0 | tz_dbohm hs=1 v=0.1 | bw_mhz hs=1 v=0.1 | peaking_db hs=1 v=0.1 | tz_dbohm hs=0 v=1.0 | bw_mhz hs=0 v=1.0 | peaking_db hs=0 v=1.0 | tz_dbohm hs=0 v=0.1 | bw_mhz hs=0 v=0.1 | peaking_db hs=0 v=0.1 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_highR_hot_lowV | 97.84 | 14.88 | 0.447 | 77.83 | 16.66 | 0.00092 | 83.86 | 14.91 | 0.4473 | 63.85 | 16.72 | 0.00091 |
-| ss_lowR_hot_lowV | 97.33 | 12.66 | 0.4461 | 77.22 | 13.05 | 0.00155 | 83.35 | 12.67 | 0.4464 | 63.25 | 13.07 | 0.00155 |
-| fs_highR_hot_lowV | 97.25 | 15.21 | 0.4563 | 77.85 | 17.37 | 0.00214 | 83.27 | 15.26 | 0.4567 | 63.87 | 17.45 | 0.00214 |
-| fs_lowR_hot_lowV | 96.34 | 13.11 | 0.4526 | 77.25 | 13.79 | 0.00217 | 82.35 | 13.14 | 0.453 | 63.27 | 13.84 | 0.00218 |
-| sf_highR_hot_lowV | 97.96 | 15.35 | 0.5233 | 77.98 | 16.68 | 8e-05 | 83.98 | 15.39 | 0.5236 | 64 | 16.75 | 7e-05 |
-| sf_lowR_hot_lowV | 97.63 | 13.15 | 0.5284 | 77.53 | 13.28 | 0.00094 | 83.66 | 13.17 | 0.5287 | 63.56 | 13.3 | 0.00093 |
-| ff_highR_cold_lowV | 98.08 | 19.77 | 0.5215 | 78.55 | 21.5 | 0.01799 | 84.1 | 19.81 | 0.5218 | 64.57 | 21.55 | 0.01761 |
-| ff_lowR_cold_lowV | 98.14 | 17.67 | 0.5389 | 78.27 | 18.04 | 0.1138 | 84.16 | 17.69 | 0.5392 | 64.29 | 18.07 | 0.1135 |
+| ss_highR_hot_lowV | 97.82 | 13.6 | 0.4255 | 77.96 | 16.15 | 0.00091 | 83.84 | 13.65 | 0.4243 | 63.98 | 16.23 | 0.00102 |
+| ss_lowR_hot_lowV | 97.58 | 11.01 | 0.4152 | 77.58 | 11.77 | 0.00126 | 83.61 | 11.03 | 0.4129 | 63.6 | 11.81 | 0.0012 |
+| fs_highR_hot_lowV | 97.8 | 13.8 | 0.4256 | 78.33 | 16.87 | 0.00176 | 83.82 | 13.87 | 0.4244 | 64.35 | 16.99 | 0.00229 |
+| fs_lowR_hot_lowV | 97.4 | 11 | 0.448 | 78 | 12.01 | 0.00155 | 83.42 | 11.03 | 0.4462 | 64.02 | 12.06 | 0.00151 |
+| sf_highR_hot_lowV | 97.76 | 15.41 | 0.4196 | 77.88 | 18.03 | 2e-05 | 83.78 | 15.47 | 0.4178 | 63.9 | 18.14 | 0.00052 |
+| sf_lowR_hot_lowV | 97.63 | 11.72 | 0.5219 | 77.69 | 12.24 | 0.00058 | 83.65 | 11.75 | 0.52 | 63.71 | 12.29 | 0.00053 |
+| ff_highR_cold_lowV | 97.89 | 24.56 | 0.2636 | 78.11 | 28.82 | 0.00215 | 83.91 | 24.6 | 0.2622 | 64.13 | 28.88 | 0.00116 |
+| ff_lowR_cold_lowV | 97.52 | 15.7 | 0.5566 | 78.24 | 16.71 | 0.1338 | 83.54 | 15.74 | 0.5554 | 64.26 | 16.76 | 0.1323 |
+| ff_highR_hot_lowV | 97.91 | 15.53 | 0.4225 | 78.25 | 18.72 | 4e-05 | 83.93 | 15.61 | 0.4208 | 64.27 | 18.86 | 0.00029 |
+| ff_lowR_hot_lowV | 97.77 | 11.54 | 0.5688 | 78.1 | 12.27 | 0.00027 | 83.79 | 11.58 | 0.5673 | 64.12 | 12.33 | 0.00023 |
 
 ## bwspread
 
+Netlist: the drawn core's extraction.
+
 | crossing | bw_ratio hs=1 | bw_min_mhz hs=1 | bw_ratio hs=0 | bw_min_mhz hs=0 |
 |---|---|---|---|---|
-| ss_highR_hot_lowV | 1.12 | 14.88 | 1.122 | 14.91 |
-| ss_lowR_hot_lowV | 1.033 | 12.64 | 1.033 | 12.66 |
-| fs_highR_hot_lowV | 1.142 | 15.21 | 1.144 | 15.26 |
-| fs_lowR_hot_lowV | 1.053 | 13.1 | 1.054 | 13.13 |
-| sf_highR_hot_lowV | 1.087 | 15.35 | 1.088 | 15.39 |
-| sf_lowR_hot_lowV | 1.012 | 13.12 | 1.012 | 13.14 |
-| ff_highR_cold_lowV | 1.087 | 19.77 | 1.088 | 19.81 |
-| ff_lowR_cold_lowV | 1.022 | 17.65 | 1.022 | 17.67 |
+| ss_highR_hot_lowV | 1.187 | 13.6 | 1.19 | 13.65 |
+| ss_lowR_hot_lowV | 1.07 | 11.01 | 1.07 | 11.03 |
+| fs_highR_hot_lowV | 1.223 | 13.8 | 1.226 | 13.87 |
+| fs_lowR_hot_lowV | 1.092 | 11 | 1.093 | 11.03 |
+| sf_highR_hot_lowV | 1.17 | 15.41 | 1.172 | 15.47 |
+| sf_lowR_hot_lowV | 1.046 | 11.71 | 1.047 | 11.74 |
+| ff_highR_cold_lowV | 1.174 | 24.56 | 1.174 | 24.6 |
+| ff_lowR_cold_lowV | 1.064 | 15.7 | 1.065 | 15.74 |
+| ff_highR_hot_lowV | 1.206 | 15.53 | 1.208 | 15.61 |
+| ff_lowR_hot_lowV | 1.063 | 11.54 | 1.064 | 11.58 |
 
 ## thd
 
-| crossing | thd_db hs=1 v=1.0 | out_pp_mv hs=1 v=1.0 |
-|---|---|---|
-| ss_highR_hot_lowV | -38.5 | 304.9 |
-| ss_lowR_hot_lowV | -31.42 **(misses thd)** | 291.8 |
-| fs_highR_hot_lowV | -35.98 | 307.7 |
-| fs_lowR_hot_lowV | -30.8 **(misses thd)** | 300.8 |
-| sf_highR_hot_lowV | -40.04 | 308.9 |
-| sf_lowR_hot_lowV | -37.01 | 304.7 |
-| ff_highR_cold_lowV | -41.95 | 312.3 |
-| ff_lowR_cold_lowV | -40.96 | 310.2 |
+Netlist: the drawn core's extraction.
+
+| crossing | thd_db hs=1 v=1.0 | out_pp_mv hs=1 v=1.0 | thd_db hs=1 v=0.1 vpp=0.1 | out_pp_mv hs=1 v=0.1 vpp=0.1 | thd_db hs=0 v=0.1 vpp=0.1 | out_pp_mv hs=0 v=0.1 vpp=0.1 | thd_db hs=1 v=0.1 vpp=0.3 | out_pp_mv hs=1 v=0.1 vpp=0.3 | thd_db hs=0 v=0.1 vpp=0.3 | out_pp_mv hs=0 v=0.1 vpp=0.3 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_highR_hot_lowV | -39.44 | 305.3 | -30.59 **(misses thd_100mVpp)** | 89.63 | -30.67 **(misses thd_100mVpp)** | 87.98 | -11.14 | 158.2 | -11.29 | 155.4 |
+| ss_lowR_hot_lowV | -36.8 | 301.1 | -19.23 **(misses thd_100mVpp)** | 75.32 | -19.42 **(misses thd_100mVpp)** | 73.96 | -7.33 | 104.2 | -7.451 | 101.3 |
+| fs_highR_hot_lowV | -36.73 | 305.7 | -30.71 **(misses thd_100mVpp)** | 90.04 | -30.71 **(misses thd_100mVpp)** | 88.36 | -12.12 | 166.7 | -12.29 | 163.8 |
+| fs_lowR_hot_lowV | -36.44 | 308.2 | -20.88 **(misses thd_100mVpp)** | 78.78 | -21.08 **(misses thd_100mVpp)** | 77.25 | -8.342 | 115.8 | -8.484 | 112.7 |
+| sf_highR_hot_lowV | -41.28 | 306.4 | -33.12 **(misses thd_100mVpp)** | 91.16 | -32.99 **(misses thd_100mVpp)** | 89.52 | -12.62 | 175.9 | -12.79 | 173.2 |
+| sf_lowR_hot_lowV | -39.49 | 307.7 | -25.79 **(misses thd_100mVpp)** | 86.54 | -26.09 **(misses thd_100mVpp)** | 84.71 | -8.832 | 131.5 | -8.968 | 128.2 |
+| ff_highR_cold_lowV | -41.85 | 302.2 | -37.84 | 94.07 | -37.39 | 93.12 | -19.24 | 228.4 | -19.55 | 227.1 |
+| ff_lowR_cold_lowV | -44.3 | 316.4 | -34.23 | 95.03 | -34.23 | 93.07 | -16.28 | 213.2 | -16.6 | 210.2 |
+| ff_highR_hot_lowV | -40.13 | 307.4 | -33.27 **(misses thd_100mVpp)** | 91.32 | -33.06 **(misses thd_100mVpp)** | 89.67 | -13.56 | 183.4 | -13.76 | 180.6 |
+| ff_lowR_hot_lowV | -39.45 | 311.9 | -27.11 **(misses thd_100mVpp)** | 88.22 | -27.37 **(misses thd_100mVpp)** | 86.19 | -9.843 | 143 | -10.01 | 139.5 |
 
 ## step
 
-| crossing | overshoot_pct hs=1 v=0.1 | delay50_ns hs=1 v=0.1 | step_mv hs=1 v=0.1 | overshoot_pct hs=0 v=0.1 | delay50_ns hs=0 v=0.1 | step_mv hs=0 v=0.1 |
+Netlist: the drawn core's extraction.
+
+| crossing | overshoot_pct hs=1 v=0.1 | delay50_ns hs=1 v=0.1 | reach_mv hs=1 v=0.1 | overshoot_pct hs=0 v=0.1 | delay50_ns hs=0 v=0.1 | reach_mv hs=0 v=0.1 |
 |---|---|---|---|---|---|---|
-| ss_highR_hot_lowV | 4.475 | 20.15 | 86.68 | 7.207 | 17.87 | 86.61 |
-| ss_lowR_hot_lowV | 6.46 | 22.46 | 61.37 | 9.022 | 18.96 | 61.42 |
-| fs_highR_hot_lowV | 5.88 | 19.74 | 86.33 | 9.249 | 17.51 | 86.27 |
-| fs_lowR_hot_lowV | 6.481 | 21.51 | 63.45 | 9.341 | 18.23 | 63.49 |
-| sf_highR_hot_lowV | 2.74 | 19.81 | 90.48 | 4.8 | 17.48 | 90.39 |
-| sf_lowR_hot_lowV | 3 | 21.86 | 73.72 | 4.204 | 18.61 | 73.78 |
-| ff_highR_cold_lowV | 4.249 | 15.73 | 93.74 | 7.282 | 13.86 | 93.7 |
-| ff_lowR_cold_lowV | 2.63 | 16.71 | 92.76 | 0.6179 | 14.66 | 92.78 |
+| ss_highR_hot_lowV | 0.4322 | 22.29 | 88.92 **(misses step_reach)** | 1.772 | 19.9 | 88.59 **(misses step_reach)** |
+| ss_lowR_hot_lowV | 1.209 | 24.83 | 74.8 **(misses step_reach)** | 0.1376 | 21.21 | 74.66 **(misses step_reach)** |
+| fs_highR_hot_lowV | 1.148 | 21.97 | 88.9 **(misses step_reach)** | 2.928 | 19.67 | 88.63 **(misses step_reach)** |
+| fs_lowR_hot_lowV | 1.688 | 24.34 | 77.78 **(misses step_reach)** | 0.1255 | 21.07 | 77.64 **(misses step_reach)** |
+| sf_highR_hot_lowV | 1.121 | 21.04 | 90.08 **(misses step_reach)** | 1.034 | 18.96 | 89.94 **(misses step_reach)** |
+| sf_lowR_hot_lowV | 1.772 | 23.71 | 85.11 **(misses step_reach)** | 0.2014 | 20.93 | 84.98 **(misses step_reach)** |
+| ff_highR_cold_lowV | 2.935 | 15.74 | 93.12 **(misses step_reach)** | 3.632 | 14.61 | 93.2 **(misses step_reach)** |
+| ff_lowR_cold_lowV | 2.461 | 18.21 | 92.4 **(misses step_reach)** | 0.6084 | 15.93 | 92.34 **(misses step_reach)** |
+| ff_highR_hot_lowV | 1.519 | 20.79 | 90.08 **(misses step_reach)** | 1.679 | 18.78 | 89.97 **(misses step_reach)** |
+| ff_lowR_hot_lowV | 2.206 | 23.56 | 86.41 **(misses step_reach)** | 0.2307 | 20.69 | 86.27 **(misses step_reach)** |
 
 ## headroom
 
+Netlist: the schematic core, build/core.spice, which the bench reads itself.
+
 | crossing | headroom_mv hs=1 v=1.0 | m7_triode_mv hs=1 v=1.0 | headroom_mv hs=1 v=0.1 | headroom_mv hs=0 v=1.0 | headroom_mv hs=0 v=0.1 |
 |---|---|---|---|---|---|
-| ss_highR_hot_lowV | 111.9 (cci1 MXc0) | 171.8 | 111.9 (cci1 MXc0) | 111.9 (cci1 MXc0) | 111.9 (cci1 MXc0) |
-| ss_lowR_hot_lowV | 101.6 (fvf M2) | 273.3 | 75.53 (fvf M2) | 100.5 (fvf M2) | 75.43 (fvf M2) |
-| fs_highR_hot_lowV | 63.9 (bias M5) | 157 | 63.9 (bias M5) | 63.9 (bias M5) | 63.9 (bias M5) |
-| fs_lowR_hot_lowV | 63.9 (bias M5) | 251.9 | 63.9 (bias M5) | 63.9 (bias M5) | 63.9 (bias M5) |
-| sf_highR_hot_lowV | 99.53 (cci1 MRss) | 151.6 | 99.53 (cci1 MRss) | 99.53 (cci1 MRss) | 99.53 (cci1 MRss) |
-| sf_lowR_hot_lowV | 99.53 (cci1 MRss) | 244.3 | 78.45 (fvf M2) | 99.53 (cci1 MRss) | 78.33 (fvf M2) |
-| ff_highR_cold_lowV | 98.7 (cci1 MRss) | 21.01 | 98.7 (cci1 MRss) | 98.7 (cci1 MRss) | 98.7 (cci1 MRss) |
-| ff_lowR_cold_lowV | 98.7 (cci1 MRss) | 75.33 | 98.7 (cci1 MRss) | 98.7 (cci1 MRss) | 98.7 (cci1 MRss) |
+| ss_highR_hot_lowV | 114.1 (cci1 MXc0) | 106.2 | 114.1 (cci1 MXc0) | 114.1 (cci1 MXc0) | 114.1 (cci1 MXc0) |
+| ss_lowR_hot_lowV | 95.42 (fvf M2) | 163.6 | 76.15 (fvf M2) | 94.39 (fvf M2) | 76.04 (fvf M2) |
+| fs_highR_hot_lowV | 63.9 (bias M5) | 100.1 | 60.66 (cci2r MF) | 63.9 (bias M5) | 60.66 (cci2r MF) |
+| fs_lowR_hot_lowV | 63.9 (bias M5) | 145.8 | 63.9 (bias M5) | 63.9 (bias M5) | 63.9 (bias M5) |
+| sf_highR_hot_lowV | 132 (cci1 MXc0) | 115.6 | 130.9 (fvf M2) | 132 (cci1 MXc0) | 130.7 (fvf M2) |
+| sf_lowR_hot_lowV | 96.68 (fvf M2) | 134.1 | 79.16 (fvf M2) | 95.57 (fvf M2) | 79.05 (fvf M2) |
+| ff_highR_cold_lowV | 110.2 (cci1 MRss) | 75.97 | 110.2 (cci1 MRss) | 110.2 (cci1 MRss) | 110.2 (cci1 MRss) |
+| ff_lowR_cold_lowV | 124.8 (cci2 Mta) | 9.516 | 121.5 (fvf M2) | 124.8 (cci2 Mta) | 121.4 (fvf M2) |
+| ff_highR_hot_lowV | 111 (cci1 MXc0) | 107.4 | 111 (cci1 MXc0) | 111 (cci1 MXc0) | 111 (cci1 MXc0) |
+| ff_lowR_hot_lowV | 104.9 (cci1 MXc0) | 116.4 | 104.9 (cci1 MXc0) | 104.9 (cci1 MXc0) | 104.9 (cci1 MXc0) |
 
 Devices under 50 mV of headroom (|VDS| - |VDSAT|, the least over the four settings, mV):
 
@@ -88,16 +112,22 @@ Devices under 50 mV of headroom (|VDS| - |VDSAT|, the least over the four settin
 - sf_lowR_hot_lowV: none
 - ff_highR_cold_lowV: none
 - ff_lowR_cold_lowV: none
+- ff_highR_hot_lowV: none
+- ff_lowR_hot_lowV: none
 
 ## delay
 
+Netlist: the drawn core's extraction.
+
 | crossing | delay_spread_ns |
 |---|---|
-| ss_highR_hot_lowV | 3.054 |
-| ss_lowR_hot_lowV | 3.949 |
-| fs_highR_hot_lowV | 2.921 |
-| fs_lowR_hot_lowV | 3.644 |
-| sf_highR_hot_lowV | 2.954 |
-| sf_lowR_hot_lowV | 3.925 |
-| ff_highR_cold_lowV | 2.308 |
-| ff_lowR_cold_lowV | 2.627 |
+| ss_highR_hot_lowV | 3.55 |
+| ss_lowR_hot_lowV | 4.435 **(misses delay_spread_tr)** |
+| fs_highR_hot_lowV | 3.305 |
+| fs_lowR_hot_lowV | 4.241 **(misses delay_spread_tr)** |
+| sf_highR_hot_lowV | 3.258 |
+| sf_lowR_hot_lowV | 4.278 **(misses delay_spread_tr)** |
+| ff_highR_cold_lowV | 2.251 |
+| ff_lowR_cold_lowV | 3.019 |
+| ff_highR_hot_lowV | 3.076 |
+| ff_lowR_hot_lowV | 4.142 **(misses delay_spread_tr)** |

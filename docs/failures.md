@@ -397,3 +397,73 @@ VC1, and 4 pA/rtHz needs about a third of the input noise power removed, most of
    (fs/low R); THD as before (two misses, item 31). Both margins are thin (0.05 ns and 0.7 %). The whole
    run on 65bd63f (extracted core): every row but loop_alive met, overshoot 5.5 %, the transistors' delay
    spread 3.58 ns worst (ff_hot), bandwidth 16.3 MHz worst at tt.
+
+## The window at 1.62 V and 85 C (architecture section 6)
+
+Runs: `signoff sim signoff/dahtia.toml BENCH --corner C` on scratch copies (core extracted, other leaves
+schematic), `tools/crossings.py --only CROSSING` on scratch copies (core extracted), operating points of the
+schematic for VGT_dark and IB, and two whole `signoff run signoff/dahtia.toml` on the work tree before and
+after item 43 (core extracted).
+
+41. **The dark point moved with PVT** (review 13, 16 and 23). With IB a fixed copy of IBIAS (10 uA) and the
+   follower's 8.5 uA in M6, the pair's dark overdrive ran from 0.39 V (ff, 1.62 V, 0 C, high R) to 0.69 V
+   (ss, 1.62 V, 85 C, low R), 0.48 V at tt. Attempt 1 on THD at the crossings, the bottoms' step and the
+   window: a dark-point servo (cells/dkp.sch: a regular-Vt sense device Msn on the replica gate, degenerated
+   by a res_high_po Rs, fed an IBIAS copy; the error on a MOS capacitor sets the NBD diode under cci1's X sink
+   and its replica sink), with the core's follower sources M9, M9r, M18 at half width (half the current; R1
+   doubled to keep VC1). A low-Vt sense device spread VGT_dark 0.33 to 0.46 V with the R corner; the
+   regular one 0.365 to 0.473 V over tt, the two locked corners and four crossings (IB 4.7 to 18.3 uA; 11.3 at
+   tt). At tt: power 362 uW (was 390), noise 4.86 pA/rtHz, THD at the top -45.2 dB, the dkp loop 83 deg at
+   0.38 MHz with 40 dB of DC gain. At the crossings (extracted core): THD at the top -33.95 and -33.82 dB at
+   ss and fs with low R at 85 C (-28.4 dB before on the extracted core), the bottoms' 100 mV step 87.5 to
+   94 mV (61 to 63 before). The design review of this plan (docs/review.md, S1 to S10) found VGT_dark
+   following the R corner (0.37 V at low R against 0.48 V at high R: Iref*Rs is an IBIAS copy times a poly
+   resistor) and M7's triode margin at low R and 0 C down to 7 mV. Not taken alone: item 43.
+42. **The photodiode bias at the hs=0 bottom's full scale** (review 17, row pd_bias_all). With the servo
+   (IB 16.9 uA at ss_cold) `make mismatch300` read 102 mV worst at the range bottoms at ss_cold, 282 of 600
+   samples beyond 50 mV: the 11.2/0.7 X units needed CCI1_G under the hold loop's output range. Fix: every X,
+   Z, top-up and replica unit of cells/cci1 at 16.8/0.7 (the same gate drive carries 1.5x the current):
+   44.4 mV worst over 40 samples at ss_cold at the four extreme settings (whole run), bandwidth at tt
+   17.4 -> 16.3 MHz (the X gates on CCI1_G).
+43. **The servo with the X units widened broke the speed rows at ff_hot** (whole run on the work tree): IB
+   5.9 uA at ff_hot (the model bench's servo run), bandwidth_goal 9.17 MHz (limit 10), delay_spread_tr
+   5.43 ns (limit 4), and the X sink Ms and its replica MRss 19 to 23 mV from triode at ss_cold (IB 16.9 uA;
+   headroom 50); at the crossings the transistors' delay spread reached 5.65 to 7.94 ns with low R at 85 C,
+   and THD at the top there -33.34 and -33.33 dB. cci1's X standing current is the core's dark current, so
+   the servo's low IB at the hot corners slows the input conveyor. Fix: Ms and MRss at 16/4 (cascodes
+   Msc, MRs at 8/2; the NBD diode at 4/4) and a floor under IB, an IBIAS copy into NBD (Mpf, 4.6/4, about
+   10.5 uA of IB), sized by scratch runs at ff_hot: floor device at 3.5/4: bandwidth 10.58 MHz, delay
+   spread 4.36 ns; 4.0/4: 11.22 MHz, 4.17 ns; 4.6/4: 11.82 MHz, 3.99 ns. IB is 9.4 uA at ff_hot, 10.9 at tt,
+   15.7 at ss_cold (the model bench's servo runs): the servo lifts IB at the cold corners, where the halved
+   follower current would cost M7 its triode margin, and parks on the floor at the hot ones, where the
+   halved follower current lowers the dark overdrive. The whole run after it: every locked row met; headroom
+   66 mV, delay spread 3.99 ns and bandwidth 11.8 MHz at ff_hot; open: loop_alive (item 46), step_reach
+   (item 45) and thd_bottom (item 44). At ss and fs with low R at 85 C (crossings, extracted core): THD at the
+   top -36.8 and -36.4 dB, the bottoms' step 74.7 to 75.4 mV, THD at the bottoms at 100 mVpp -19.2 to
+   -21.1 dB. With the servo left out and the follower halved (a scratch copy of 4178e31 with the X units
+   widened): THD at the top -28.3 and -29.0 dB there, the bottoms' step 55 mV, and M7 out of triode at the
+   top at ff, 1.62 V, 0 C, high R (m7_triode -30.8 mV; 6.0 mV at low R).
+44. **THD at the range bottoms, 150 mVpp (row thd_bottom, limit -34 dB)**: -31.3 and -30.7 dB at tt before the
+   servo (hs=0, hs=1). Attempt 1, the servo: -32.5 and -32.0 dB at tt. Attempt 2, the servo's target 0.1 V
+   higher (Rs at L = 370): -30.0 dB at tt, power 445 uW. Attempt 3, 0.06 V lower (Rs at L = 220): -31.6 dB,
+   m7_triode 3.2 mV at tt. With items 42 and 43 (whole run): -32.3 and -32.0 dB at tt, -30.7 and -30.5 at
+   ss_cold, -28.7 and -28.3 at ff_hot. The distortion grows as G rises and shrinks with less overdrive only
+   until M7 meets its triode bound: a full-scale-sized tone moves the core's current by 19 uA pp on a dark
+   current of about 15 uA, and G runs toward the follower source M9's knee (items 26, 31). Best figure
+   -28.3 dB (ff_hot); open in signoff/pending.
+45. **The 100 mV step at the bottoms reaches 90 to 93 mV (row step_reach, limit 95)**. At tt the bottom
+   step loses about 2.8 % to a low-frequency doublet (TZ at 100 kHz 2.1 % below 10 kHz at hs=1, vctrl = 0.1:
+   the second conveyor's slow trim loop; D7 held by the fast pair alone above it, depth about 1/VC2), about
+   4 % to static compression in the pair (dI7/dI6 falls 4 % over 12 uA at tt, 8 % at ss, low R, 85 C: M6's
+   VDS rises 1 to 3.8 mV through M8's VGS as M9's current droops) and about 0.8 % in the converter.
+   Attempts, scratch runs at tt: the servo (92.1 -> 92.4 mV; 61 -> 87.5 mV at the low-R hot crossings);
+   M9 at L = 4 and M8 at L = 2 (M6's VDS drift fell only from 3.8 to 3.2 mV; not carried further); the servo's
+   target 0.1 V up or 0.06 V down (92.1 and 92.0 mV). With items 42 and 43 (whole run): 92.3 mV at tt,
+   92.5 at ss_cold, 90.4 at ff_hot. Best figure 90.4 mV; open in signoff/pending.
+46. **loop_alive after the change.** The core's follower loop at full scale at the bottoms: -6.7 dB at tt
+   (-10.9 before), -8.6 at ss_cold, -13.5 at ff_hot (whole run after item 43); the three attempts of item 26
+   stand (docs/attempts/). New: the dkp loop at ff_hot reads -72.3 dB in every state: the servo is parked on
+   its floor there by the choice of item 43, so it holds no node; at tt 28.3 dB and 88.6 deg, at ss_cold
+   34.5 dB and 86.9 deg. A servo alive at every corner needs the input conveyor's X standing current apart
+   from the core's dark current (a fixed standing current in X, removed at Z by a matched sink), so that a
+   low IB does not slow the input; not built.

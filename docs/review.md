@@ -12,7 +12,11 @@ thd and step at four crossings outside the locked corners), both made on the cir
 c9495cf, before the second review's redesign (C3's vrefz run is on the rebuilt circuit). Findings 7 to 12, C1
 and C2: the whole `signoff run signoff/dahtia.toml` on commit 65bd63f (the core extracted from its layout, the
 other leaves schematic), and `make mismatch300` and `make crossings` (eight crossings, schematic core) on the
-same circuit.
+same circuit. Findings 13 to 17 and 23 (the third review, of the window at 1.62 V) and S1 to S10 (a review of
+the dark-point servo's plan, made before it went into the circuit, by simulation of the servo without its IB
+floor: scratch decks, schematic core, except where a row names a bench): the whole `signoff run` on commit
+CIRCUITCOMMIT (README), `make crossings` (ten crossings, extracted core) and
+docs/failures.md items 41 to 46.
 
 | # | finding | fix in the circuit | test or run that shows it | state |
 |---|---|---|---|---|
@@ -31,3 +35,19 @@ same circuit.
 | C1 | node C leaves the output stage's window when resistors and transistors vary apart | I0 = VGS of a replica of the follower's input device over a res_high_po resistor of the load's type, plus 2 uA (cells/cvc) | `make crossings` (ac, thd) | gone for node C's window: at the eight crossings the output stage's devices keep 75 mV or more from triode and THD is -36.0 to -42.0 dB at six; the two misses (-31.4 and -30.8 dB at ss and fs with low R, 85 C) come from the core's own transfer, not from node C (docs/failures.md, item 31), crossing runs on 65bd63f |
 | C2 | the core's gate drive at slow, 1.62 V, 85 C | low-Vt M6/M7 and replica from the start | `make crossings` (step, ac, thd) at slow/high R/85 C/1.62 V | open for THD: -31.4 dB at ss/low R/85 C/1.62 V and -38.5 dB at ss/high R (limit -34; signoff/pending, crossings); at ss/high R the 100 mV step reaches 86.7 mV at the hs=1 bottom, at least 14.9 MHz; at ss/low R the step reaches 61.4 mV (the core's input range, docs/failures.md item 32), crossing runs on 65bd63f |
 | C3 | VREF must carry the photocurrent, but the benches drive it from an ideal source | CCI1 senses Y with a differential pair: VREF drives two gates and carries no DC current | `benches/power.sp` (the VREF source delivers under 1e-20 W); every bench drives VREF through 10 kOhm; `benches/vrefz.sp` (no row) sweeps that source resistance | gone: `signoff sim signoff/dahtia.toml vrefz --corner tt` (extracted core, top setting): with 10 kOhm, 100 kOhm and 1 MOhm, V(IN) - VREF stays -9.15 mV and TZ 98.05 dBOhm; the input-referred noise at 1 MHz is 5.42, 5.43 and 5.54 pA/rtHz (the resistor's noise voltage on IN charges the photodiode's 1 pF), so a source of up to 100 kOhm costs under 0.02 pA/rtHz |
+| 13 | the window was sized at tt and collapses at 1.62 V and 85 C; ff at 1.62 V and 85 C never run | the core's dark current lowered where hot (the follower's current halved) and held up where cold (the dark-point servo above an IB floor, cells/dkp); crossings ff/1.62 V/85 C with high and low R added | `make crossings` (ten crossings, extracted core), the whole run | gone for THD at the top: -36.4 dB worst over the ten crossings (fs/low R/85 C; -28.4 before on the extracted core); open for the step (74.7 to 93.2 mV against 95), THD at the bottoms at 100 mVpp (-19.2 dB worst, met only at ff/0 C) and the transistors' delay spread at the four low-R hot crossings (4.14 to 4.44 ns against 4): signoff/pending, crossings |
+| 14 | taking the follower's current out of M6 cuts the window: M7's triode bound binds at ff, 1.62 V, 0 C | half the follower's current, with the servo lifting IB at the cold corners (15.7 uA at ss_cold) | the headroom bench's m7_triode at the corners (whole run) and at the crossings; a scratch copy without the servo: m7_triode -30.8 mV at ff/1.62 V/0 C/high R | holds at the corners: m7_triode 55 mV at tt, 79 at ss_cold, 117 at ff_hot (whole run); thin at ff/1.62 V/0 C/low R, 9.5 mV (crossings) |
+| 15 | a wider pair with VC1 and VC2max scaled down stops short and breaks noise and the bottom mismatch first | not taken (README, design section); the attempts of docs/failures.md item 26 (2x pair; VC1 0.30 V) | noise at tt, mismatch_tz_bottom, d7_offset (whole run) | not taken; noise 5.05 pA/rtHz, mismatch_tz_bottom -0.89 to +1.04 dB, d7_offset 0.83 mV, whole run |
+| 16 | full scale at the range bottoms is out of reach with the listed levers; targets restated (150 mVpp at the corners, 100 mVpp at the crossings, 300 mVpp recorded) | the servo and the halved follower current; DC cancellation not built | thd_bottom (own row, 150 mVpp, whole run); the crossings' thd table at 100 and 300 mVpp; the datasheet's linearity table (300 mVpp) | open: thd_bottom -32.0 dB at tt, -28.3 at ff_hot (signoff/pending; docs/failures.md item 44); at the crossings (100 mVpp) -19.2 dB worst, met at ff/0 C only; 300 mVpp -7.3 to -19.6 dB, recorded |
+| 17 | the input conveyor cannot hold the photodiode at the hs=0 bottom's full scale | the X, Z, top-up and replica units of cells/cci1 at 16.8/0.7 (CCI1_G no longer at its stall); the X sink and its replica at 16/4 | pd_bias_all (own row: 40 samples at ss_cold at the four extreme settings' full-scale DC current, dark included) | gone at ss_cold: 44.4 mV worst (limit 50; 102 mV over 300 samples before), whole run; at sf/1.62 V/0 C/low R the no-mismatch bias reads -132.7 mV at 200 uA (S9), no row runs there |
+| 23 | a dark point at constant overdrive helps at low R only, needs a circuit the design lacks, and cannot be paid for with a wider pair | the circuit named and shown: cells/dkp (regular-Vt sense device, res_high_po degeneration, IBIAS-copy reference, MOS-cap integrator, 1:4 onto cci1's sinks); paid for by the halved follower; no wider pair | scratch operating points over seven corners and crossings (VGT_dark 0.365 to 0.473 V without the floor); the stab bench's dkp loop; power at tt | partly: VGT_dark follows the R corner (S1), and the floor that the speed rows need parks the servo at the hot corners (docs/failures.md item 43; loop_alive); power 362.6 uW at tt, whole run |
+| S1 | (review of the servo plan) VGT_dark follows the R corner: 88 to 97 mV higher at high R than at low R at every process and temperature (Iref*Rs is an IBIAS copy times a poly resistor); process and temperature move it at most 22 mV | none yet; the fix named: a reference current of the V/R kind on the same resistor type, or no resistor term, with a low-Vt sense device re-centred | operating points of the schematic over 19 crossings (scratch decks, the servo without the floor) | open (signoff/pending, review_servo) |
+| S2 | M7's triode margin at the top setting at low R, 0 C, 1.62 V: 7 to 8 mV at ss and ff (HEAD 104 and 75 mV); 4 of 20 mismatch samples saturated at ss/low R/0 C | none yet (S1's fix); the crossing ss/1.62 V/0 C/low R is not in `make crossings` | scratch operating points and a 20-sample run (the servo without the floor); the crossings' m7_triode at ff/1.62 V/0 C/low R | open: 9.5 mV at ff/1.62 V/0 C/low R with the floor (crossings); ss/1.62 V/0 C/low R not run (signoff/pending, review_servo) |
+| S3 | the lowest-IB crossing (ss/1.62 V/85 C/low R, IB 4.8 uA) lost about 40 % of its bandwidth and its delay spread reached 6.9 ns | the IB floor (about 10.5 uA) and the X sink at 16/4 | `make crossings` (ac, delay) | changed by the floor: bandwidth 11.0 MHz at ss/low R/85 C (12.7 before the change), delay spread 4.44 ns there (3.95 before; signoff/pending, crossings) |
+| S4 | the core's follower loop at the step current at ss/1.62 V/85 C/low R reads 13.9 dB (below the 20 dB floor; full scale -17.8 dB) | none; loop_alive is read at the locked corners only | a stab deck at that crossing (scratch) | open: no row runs the stab bench at the crossings (signoff/pending, review_servo); at the corners every loop but the parked servo at ff_hot reads 22.4 dB or more at the step current (whole run) |
+| S5 | the servo loop's margin | - | the stab bench's dkp loop at every state | holds: 78.5 to 85.3 deg at 0.33 to 0.41 MHz, 37 to 42 dB (scratch, without the floor); with the floor 88.6 deg and 28.3 dB at tt, 86.9 deg and 34.5 dB at ss_cold, parked at ff_hot (whole run) |
+| S6 | start-up: no zero-current state | - | 2 us and 200 us supply ramps at five corners and crossings, IBIAS 30 us late, DKP_D clamped to either rail for 20 us (scratch transients, the servo without the floor) | holds: every case comes up, IB to 98 % in 19 to 29 us, recovery in 13 to 18 us; not rerun with the floor |
+| S7 | does the servo see the light or the range? | - | DC operating points from dark to full scale at 19 crossings; RANGE toggled at tt and ss/low R/85 C (scratch) | holds: IB unchanged to six digits, under 2e-5 with RANGE; no modulated-light run |
+| S8 | the power bench read before the servo settled (25 to 30 us; settled +3.9 uW) | benches/power.sp averages over 80 to 100 us | power (whole run) | gone: 362.6 uW at tt |
+| S9 | the photodiode bias at the hs=0 bottom with 200 uA and no mismatch: -73.0 mV at ss_cold, -132.7 mV at sf/1.62 V/0 C/low R | the X units at 16.8/0.7 (17) | pd_bias_all at ss_cold; no run at sf/low R/0 C | gone at ss_cold (17); open at sf/1.62 V/0 C/low R (signoff/pending, review_servo) |
+| S10 | IB is 4.52 x I(Mnd), not 4 (the diode and the sinks at different VDS) | - | - | noted: the loop closes through MRss, so the ratio does not set the dark point |
