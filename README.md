@@ -71,7 +71,7 @@ the servo need not park, and then DC cancellation for the full-scale states.
 
 ## Results
 
-From `signoff run signoff/dahtia.toml` on commit CIRCUITCOMMIT (the project's sign-off, every row;
+From `signoff run signoff/dahtia.toml` on ea665b9's circuit (the project's sign-off, every row;
 corners tt, ss_cold = ss/1.62 V/0 C/high R and C, ff_hot = ff/1.98 V/85 C/low R and C). The **core is
 extracted** from its layout (layout/core.tcl, Magic, capacitance only); the other nine leaves are
 **schematics** with estimated wire loads (signoff's table words every row "on the schematic" while any leaf
@@ -123,7 +123,10 @@ Records outside CI, on the same circuit: `make crossings` (docs/crossings.md: te
 temperature and R, **core extracted**): THD at the top -36.4 dB worst, met at all ten (-28.4 dB on the
 extracted core before the change); the 100 mV step at the bottoms 74.7 to 93.2 mV (95 not met anywhere), THD
 at the bottoms at 100 mVpp -19.2 dB worst (met at ff/0 C only), the transistors' delay spread 4.14 to 4.44 ns
-at the four low-R hot crossings (4 ns), all in signoff/pending. M300TEXT
+at the four low-R hot crossings (4 ns), all in signoff/pending. `make mismatch300` (docs/mismatch300.md: 300 samples at the
+top setting and at both range bottoms, ss_cold and ff_hot): no dead sample; none outside +-1.5 dB at the top;
+at the hs=0 bottom two of 300 at ss_cold (+1.78 and +1.51 dB) and one at ff_hot (+1.55 dB, the same seed as
+the worst at ss_cold), listed in signoff/pending; the 40-sample rows hold.
 
 What is not met stands in `signoff/pending`, each with its figure and reason; CI prints it. Only **SIGNOFF
 PASS** is signed off; SIGNOFF OPEN means that every failing item is on that list. With the release bars

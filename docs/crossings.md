@@ -1,6 +1,6 @@
 # Runs at the crossings outside the locked corners
 
-Made by `make crossings` (tools/crossings.py) on commit 4178e31 with uncommitted changes, on the **core extracted from its layout, every other leaf schematic** (the leaves that signoff's rows simulate: build/crossings/extracted/ from `signoff extract`, build/CELL.spice, with the estimated wire loads of netlist/dahtia.spice), one plain ngspice run per bench and setting with the kit's models of the crossing. The headroom bench alone takes the schematic core (its probes name the schematic's devices); each bench's table names its netlist. A figure in bold misses a row of signoff/dahtia.toml that holds at every corner, or one of this page's marks (below). Worst value of each run: the smallest headroom, the smaller of the two step reaches (rising and falling), the larger of the two delay spreads.
+Made by `make crossings` (tools/crossings.py) on commit ea665b9, on the **core extracted from its layout, every other leaf schematic** (the leaves that signoff's rows simulate: build/crossings/extracted/ from `signoff extract`, build/CELL.spice, with the estimated wire loads of netlist/dahtia.spice), one plain ngspice run per bench and setting with the kit's models of the crossing. The headroom bench alone takes the schematic core (its probes name the schematic's devices); each bench's table names its netlist. A figure in bold misses a row of signoff/dahtia.toml that holds at every corner, or one of this page's marks (below). Worst value of each run: the smallest headroom, the smaller of the two step reaches (rising and falling), the larger of the two delay spreads.
 
 Marks, this page's own and not rows of the configuration: thd_100mVpp: thd.thd_db at most -34 at hs = [0, 1], vctrl = 0.1, vpp = 0.1 (THD at the range bottoms, 100 mV peak-to-peak at OUT); reach_95mV: step.reach_mv at least 95 at hs = [0, 1], vctrl = 0.1 (the smaller of the rising and the falling step's settled change, for a step sized for 100 mV).
 

@@ -4,12 +4,13 @@ Variable-transimpedance photoreceiver front end, SKY130 (sky130A, 1.8 V devices)
 
 | run | command | made from |
 |---|---|---|
-| [W] | `signoff run signoff/dahtia.toml` (the whole sign-off run) | transistors: the core extracted from its layout (capacitance only) with the other 8 leaves (bias, cci1, cci2, cci2r, ctrl, cvc, fvf, range_drv) as schematics |
-| [settings] | `signoff sim signoff/dahtia.toml psrr tzbias -j 2 --corner tt,ss_cold,ff_hot --at hs=0,1 --at vctrl=0.1,1.0 --out build/datasheet/settings` | transistors: the core extracted from its layout (capacitance only) with the other 8 leaves (bias, cci1, cci2, cci2r, ctrl, cvc, fvf, range_drv) as schematics |
-| [range] | `signoff sim signoff/dahtia.toml range -j 2 --corner tt,ss_cold,ff_hot --out build/datasheet/range` | transistors: the core extracted from its layout (capacitance only) with the other 8 leaves (bias, cci1, cci2, cci2r, ctrl, cvc, fvf, range_drv) as schematics |
-| [range_hot] | `signoff sim signoff/dahtia.toml range -j 2 --corner ss_cold,ff_hot --at vdd=1.62 --at temp=85 --out build/datasheet/range_hot` | transistors: the core extracted from its layout (capacitance only) with the other 8 leaves (bias, cci1, cci2, cci2r, ctrl, cvc, fvf, range_drv) as schematics |
+| [W] | `signoff run signoff/dahtia.toml` (the whole sign-off run) | transistors: the core extracted from its layout (capacitance only) with the other 9 leaves (bias, cci1, cci2, cci2r, ctrl, cvc, dkp, fvf, range_drv) as schematics |
+| [settings] | `signoff sim signoff/dahtia.toml psrr tzbias -j 2 --corner tt,ss_cold,ff_hot --at hs=0,1 --at vctrl=0.1,1.0 --out build/datasheet/settings` | transistors: the core extracted from its layout (capacitance only) with the other 9 leaves (bias, cci1, cci2, cci2r, ctrl, cvc, dkp, fvf, range_drv) as schematics |
+| [range] | `signoff sim signoff/dahtia.toml range -j 2 --corner tt,ss_cold,ff_hot --out build/datasheet/range` | transistors: the core extracted from its layout (capacitance only) with the other 9 leaves (bias, cci1, cci2, cci2r, ctrl, cvc, dkp, fvf, range_drv) as schematics |
+| [range_hot] | `signoff sim signoff/dahtia.toml range -j 2 --corner ss_cold,ff_hot --at vdd=1.62 --at temp=85 --out build/datasheet/range_hot` | transistors: the core extracted from its layout (capacitance only) with the other 9 leaves (bias, cci1, cci2, cci2r, ctrl, cvc, dkp, fvf, range_drv) as schematics |
+| [thd_bottom300] | `signoff sim signoff/dahtia.toml thd -j 2 --corner tt,ss_cold,ff_hot --at hs=0,1 --at vctrl=0.1 --at vpp=0.3 --out build/datasheet/thd_bottom300` | transistors: the core extracted from its layout (capacitance only) with the other 9 leaves (bias, cci1, cci2, cci2r, ctrl, cvc, dkp, fvf, range_drv) as schematics |
 
-Commit a3eba88 (the work tree when this page was made). Corners: tt = tt, 1.8 V, 27 C; ss_cold = ss, 1.62 V, 0 C, high R and C; ff_hot = ff, 1.98 V, 85 C, low R and C.
+Commit ea665b9 with uncommitted changes (the work tree when this page was made). Corners: tt = tt, 1.8 V, 27 C; ss_cold = ss, 1.62 V, 0 C, high R and C; ff_hot = ff, 1.98 V, 85 C, low R and C.
 
 Nothing on this page comes from the Verilog-A model except the model's agreement (its own section).
 
@@ -37,40 +38,40 @@ k_r = 1 (RANGE high, hs=1) or 1/5 (RANGE low, hs=0); IB1 a copy of IBIAS; R and 
 
 | corner | range | VCTRL (V) | TZ (dBOhm) | from the law (dB) | full scale (uA) | -3 dB bandwidth (MHz) | peaking (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | hs=1 | 0.1 | 78.13 | +0.09 | 37.2 | 17.83 | 0.00 |
-| tt | hs=1 | 0.2 | 84.12 | +0.06 | 18.7 | 17.06 | 0.26 |
-| tt | hs=1 | 0.4 | 90.12 | +0.04 | 9.36 | 16.52 | 0.39 |
-| tt | hs=1 | 0.7 | 94.96 | +0.02 | 5.36 | 16.32 | 0.44 |
-| tt | hs=1 | 1.0 | 98.04 | +0.00 | 3.76 | 16.26 | 0.47 |
-| tt | hs=0 | 0.1 | 64.15 | +0.09 | 186 | 17.86 | 0.00 |
-| tt | hs=0 | 0.2 | 70.14 | +0.06 | 93.4 | 17.08 | 0.26 |
-| tt | hs=0 | 0.4 | 76.14 | +0.04 | 46.8 | 16.54 | 0.39 |
-| tt | hs=0 | 0.7 | 80.98 | +0.03 | 26.8 | 16.34 | 0.44 |
-| tt | hs=0 | 1.0 | 84.06 | +0.00 | 18.8 | 16.27 | 0.47 |
-| ss_cold | hs=1 | 0.1 | 78.27 | +0.21 | 36.6 | 20.63 | 0.00 |
-| ss_cold | hs=1 | 0.2 | 84.26 | +0.17 | 18.4 | 19.62 | 0.23 |
-| ss_cold | hs=1 | 0.4 | 90.25 | +0.14 | 9.22 | 18.86 | 0.34 |
-| ss_cold | hs=1 | 0.7 | 95.08 | +0.12 | 5.28 | 18.56 | 0.39 |
-| ss_cold | hs=1 | 1.0 | 98.06 | +0.00 | 3.75 | 18.40 | 0.41 |
-| ss_cold | hs=0 | 0.1 | 64.30 | +0.21 | 183 | 20.64 | 0.00 |
-| ss_cold | hs=0 | 0.2 | 70.28 | +0.17 | 91.9 | 19.62 | 0.23 |
-| ss_cold | hs=0 | 0.4 | 76.27 | +0.15 | 46.1 | 18.86 | 0.34 |
-| ss_cold | hs=0 | 0.7 | 81.10 | +0.12 | 26.4 | 18.56 | 0.39 |
-| ss_cold | hs=0 | 1.0 | 84.09 | +0.00 | 18.7 | 18.40 | 0.42 |
-| ff_hot | hs=1 | 0.1 | 77.65 | +0.39 | 39.3 | 13.83 | 0.00 |
-| ff_hot | hs=1 | 0.2 | 83.63 | +0.35 | 19.8 | 13.42 | 0.25 |
-| ff_hot | hs=1 | 0.4 | 89.60 | +0.30 | 9.94 | 13.10 | 0.42 |
-| ff_hot | hs=1 | 0.7 | 94.33 | +0.17 | 5.76 | 12.99 | 0.48 |
-| ff_hot | hs=1 | 1.0 | 97.26 | +0.00 | 4.11 | 12.98 | 0.51 |
-| ff_hot | hs=0 | 0.1 | 63.67 | +0.39 | 197 | 13.86 | 0.00 |
-| ff_hot | hs=0 | 0.2 | 69.65 | +0.35 | 98.8 | 13.45 | 0.25 |
-| ff_hot | hs=0 | 0.4 | 75.62 | +0.30 | 49.7 | 13.13 | 0.42 |
-| ff_hot | hs=0 | 0.7 | 80.35 | +0.17 | 28.8 | 13.01 | 0.48 |
-| ff_hot | hs=0 | 1.0 | 83.28 | +0.00 | 20.6 | 13.01 | 0.51 |
+| tt | hs=1 | 0.1 | 78.05 | +0.31 | 37.6 | 18.58 | 0.00 |
+| tt | hs=1 | 0.2 | 84.02 | +0.27 | 18.9 | 17.50 | 0.23 |
+| tt | hs=1 | 0.4 | 90.00 | +0.22 | 9.49 | 16.81 | 0.36 |
+| tt | hs=1 | 0.7 | 94.80 | +0.16 | 5.46 | 16.54 | 0.42 |
+| tt | hs=1 | 1.0 | 97.74 | +0.00 | 3.89 | 16.41 | 0.44 |
+| tt | hs=0 | 0.1 | 64.07 | +0.31 | 188 | 18.63 | 0.00 |
+| tt | hs=0 | 0.2 | 70.04 | +0.27 | 94.4 | 17.55 | 0.23 |
+| tt | hs=0 | 0.4 | 76.02 | +0.22 | 47.5 | 16.85 | 0.36 |
+| tt | hs=0 | 0.7 | 80.82 | +0.16 | 27.3 | 16.57 | 0.41 |
+| tt | hs=0 | 1.0 | 83.76 | +0.00 | 19.5 | 16.44 | 0.44 |
+| ss_cold | hs=1 | 0.1 | 77.66 | +0.12 | 39.3 | 26.36 | 0.00 |
+| ss_cold | hs=1 | 0.2 | 83.65 | +0.09 | 19.7 | 24.62 | 0.08 |
+| ss_cold | hs=1 | 0.4 | 89.65 | +0.07 | 9.88 | 23.30 | 0.18 |
+| ss_cold | hs=1 | 0.7 | 94.50 | +0.06 | 5.65 | 22.80 | 0.23 |
+| ss_cold | hs=1 | 1.0 | 97.53 | +0.00 | 3.98 | 22.62 | 0.25 |
+| ss_cold | hs=0 | 0.1 | 63.68 | +0.12 | 196 | 26.37 | 0.00 |
+| ss_cold | hs=0 | 0.2 | 69.67 | +0.09 | 98.6 | 24.63 | 0.08 |
+| ss_cold | hs=0 | 0.4 | 75.67 | +0.07 | 49.4 | 23.30 | 0.18 |
+| ss_cold | hs=0 | 0.7 | 80.52 | +0.06 | 28.3 | 22.79 | 0.23 |
+| ss_cold | hs=0 | 1.0 | 83.56 | +0.00 | 19.9 | 22.61 | 0.25 |
+| ff_hot | hs=1 | 0.1 | 78.09 | +0.31 | 37.4 | 12.72 | 0.00 |
+| ff_hot | hs=1 | 0.2 | 84.06 | +0.26 | 18.8 | 12.25 | 0.32 |
+| ff_hot | hs=1 | 0.4 | 90.02 | +0.20 | 9.47 | 11.94 | 0.47 |
+| ff_hot | hs=1 | 0.7 | 94.79 | +0.11 | 5.47 | 11.83 | 0.54 |
+| ff_hot | hs=1 | 1.0 | 97.78 | +0.00 | 3.88 | 11.82 | 0.57 |
+| ff_hot | hs=0 | 0.1 | 64.11 | +0.31 | 187 | 12.77 | 0.00 |
+| ff_hot | hs=0 | 0.2 | 70.08 | +0.26 | 94 | 12.30 | 0.31 |
+| ff_hot | hs=0 | 0.4 | 76.04 | +0.20 | 47.3 | 11.98 | 0.47 |
+| ff_hot | hs=0 | 0.7 | 80.81 | +0.11 | 27.3 | 11.87 | 0.54 |
+| ff_hot | hs=0 | 1.0 | 83.80 | +0.00 | 19.4 | 11.85 | 0.56 |
 
 Range step, TZ(hs=1) - TZ(hs=0) at one VCTRL (law: 13.98 dB): tt 13.98 to 13.98 dB; ss_cold 13.98 to 13.98 dB; ff_hot 13.98 to 13.98 dB.
 
-Bandwidth over VCTRL, largest over smallest in one range: tt hs=1 1.10; tt hs=0 1.10; ss_cold hs=1 1.12; ss_cold hs=0 1.12; ff_hot hs=1 1.07; ff_hot hs=0 1.07.
+Bandwidth over VCTRL, largest over smallest in one range: tt hs=1 1.13; tt hs=0 1.13; ss_cold hs=1 1.17; ss_cold hs=0 1.17; ff_hot hs=1 1.08; ff_hot hs=0 1.08.
 
 ![transimpedance and bandwidth against VCTRL, every corner (solid tt, dashed ss_cold, dotted ff_hot; blue hs=1, orange hs=0); [W], transistors, core extracted, other leaves schematic](img/tz_bw.png)
 
@@ -88,38 +89,38 @@ A photocurrent step with 1 ns edges, up at 300 ns and back down at 1.5 us, sized
 
 | corner | range | VCTRL (V) | step (uA) | overshoot rise / fall (%) | 50% delay rise / fall | 1% settling rise / fall |
 |---|---|---|---|---|---|---|
-| tt | hs=1 | 0.1 | 12.4 | 0.08 / 1.35 | 17.9 / 17.4 | 32 / 380 |
-| tt | hs=1 | 0.2 | 6.23 | 1.82 / 2.83 | 17.2 / 17.0 | 424 / 572 |
-| tt | hs=1 | 0.4 | 3.12 | 3.41 / 3.84 | 17.1 / 17.0 | 547 / 600 |
-| tt | hs=1 | 0.7 | 1.79 | 4.28 / 4.42 | 17.0 / 16.9 | 591 / 615 |
-| tt | hs=1 | 1.0 | 1.25 | 4.75 / 4.74 | 16.8 / 16.8 | 610 / 621 |
-| tt | hs=0 | 0.1 | 62 | 1.04 / 0.32 | 15.8 / 15.1 | 417 / 28 |
-| tt | hs=0 | 0.2 | 31.1 | 1.00 / 1.28 | 15.3 / 14.8 | 32 / 408 |
-| tt | hs=0 | 0.4 | 15.6 | 2.04 / 2.44 | 15.6 / 15.0 | 421 / 503 |
-| tt | hs=0 | 0.7 | 8.93 | 3.05 / 3.36 | 15.9 / 15.4 | 511 / 546 |
-| tt | hs=0 | 1.0 | 6.27 | 3.75 / 3.89 | 16.0 / 15.6 | 551 / 568 |
-| ss_cold | hs=1 | 0.1 | 12.2 | 2.60 / 1.04 | 16.7 / 16.2 | 40 / 360 |
-| ss_cold | hs=1 | 0.2 | 6.12 | 1.93 / 2.20 | 16.1 / 15.9 | 437 / 560 |
-| ss_cold | hs=1 | 0.4 | 3.07 | 2.81 / 3.03 | 15.9 / 15.9 | 548 / 584 |
-| ss_cold | hs=1 | 0.7 | 1.76 | 3.57 / 3.54 | 15.8 / 15.9 | 590 / 598 |
-| ss_cold | hs=1 | 1.0 | 1.25 | 4.03 / 3.83 | 15.7 / 15.8 | 610 / 603 |
-| ss_cold | hs=0 | 0.1 | 61 | 5.06 / 2.42 | 14.8 / 14.2 | 324 / 32 |
-| ss_cold | hs=0 | 0.2 | 30.6 | 3.42 / 1.11 | 14.3 / 13.9 | 37 / 363 |
-| ss_cold | hs=0 | 0.4 | 15.4 | 2.92 / 1.98 | 14.6 / 14.2 | 410 / 477 |
-| ss_cold | hs=0 | 0.7 | 8.81 | 3.04 / 2.71 | 14.8 / 14.5 | 504 / 523 |
-| ss_cold | hs=0 | 1.0 | 6.25 | 3.37 / 3.15 | 14.9 / 14.7 | 546 / 544 |
-| ff_hot | hs=1 | 0.1 | 13.1 | 0.13 / 1.58 | 21.2 / 21.0 | 497 / 235 |
-| ff_hot | hs=1 | 0.2 | 6.59 | 1.84 / 3.41 | 20.4 / 20.2 | 360 / 564 |
-| ff_hot | hs=1 | 0.4 | 3.31 | 3.83 / 4.58 | 20.2 / 20.0 | 534 / 604 |
-| ff_hot | hs=1 | 0.7 | 1.92 | 4.86 / 5.21 | 20.1 / 19.9 | 581 / 618 |
-| ff_hot | hs=1 | 1.0 | 1.37 | 5.38 / 5.50 | 19.9 / 19.7 | 601 / 624 |
-| ff_hot | hs=0 | 0.1 | 65.6 | 0.14 / 0.05 | 18.6 / 18.1 | 647 / 108 |
-| ff_hot | hs=0 | 0.2 | 32.9 | 0.15 / 1.24 | 17.9 / 17.4 | 59 / 379 |
-| ff_hot | hs=0 | 0.4 | 16.6 | 1.85 / 2.78 | 18.3 / 17.7 | 407 / 509 |
-| ff_hot | hs=0 | 0.7 | 9.6 | 3.25 / 3.87 | 18.7 / 18.0 | 502 / 551 |
-| ff_hot | hs=0 | 1.0 | 6.86 | 4.06 / 4.43 | 18.9 / 18.2 | 542 / 571 |
+| tt | hs=1 | 0.1 | 12.5 | 0.08 / 1.18 | 18.8 / 17.9 | 86 / 364 |
+| tt | hs=1 | 0.2 | 6.29 | 1.66 / 2.56 | 17.7 / 17.4 | 410 / 555 |
+| tt | hs=1 | 0.4 | 3.16 | 3.13 / 3.51 | 17.4 / 17.3 | 532 / 581 |
+| tt | hs=1 | 0.7 | 1.82 | 3.99 / 4.08 | 17.2 / 17.2 | 577 / 595 |
+| tt | hs=1 | 1.0 | 1.3 | 4.47 / 4.39 | 17.1 / 17.0 | 597 / 601 |
+| tt | hs=0 | 0.1 | 62.6 | 0.10 / 0.29 | 16.7 / 15.4 | 405 / 28 |
+| tt | hs=0 | 0.2 | 31.5 | 0.43 / 1.16 | 15.8 / 15.1 | 28 / 362 |
+| tt | hs=0 | 0.4 | 15.8 | 1.72 / 2.21 | 16.0 / 15.4 | 396 / 470 |
+| tt | hs=0 | 0.7 | 9.1 | 2.78 / 3.06 | 16.2 / 15.7 | 490 / 515 |
+| tt | hs=0 | 1.0 | 6.49 | 3.49 / 3.55 | 16.3 / 15.8 | 531 / 536 |
+| ss_cold | hs=1 | 0.1 | 13.1 | 0.98 / 2.07 | 16.6 / 16.1 | 181 / 42 |
+| ss_cold | hs=1 | 0.2 | 6.57 | 1.06 / 1.31 | 15.5 / 15.5 | 37 / 412 |
+| ss_cold | hs=1 | 0.4 | 3.29 | 1.73 / 1.86 | 15.1 / 15.2 | 391 / 446 |
+| ss_cold | hs=1 | 0.7 | 1.88 | 2.21 / 2.20 | 14.8 / 15.0 | 436 / 453 |
+| ss_cold | hs=1 | 1.0 | 1.33 | 2.55 / 2.42 | 14.6 / 14.9 | 457 / 455 |
+| ss_cold | hs=0 | 0.1 | 65.5 | 1.79 / 2.94 | 15.3 / 14.4 | 349 / 111 |
+| ss_cold | hs=0 | 0.2 | 32.9 | 1.74 / 0.77 | 14.3 / 14.1 | 33 / 24 |
+| ss_cold | hs=0 | 0.4 | 16.5 | 1.88 / 1.25 | 14.2 / 14.1 | 42 / 318 |
+| ss_cold | hs=0 | 0.7 | 9.42 | 2.12 / 1.70 | 14.2 / 14.2 | 346 / 366 |
+| ss_cold | hs=0 | 1.0 | 6.64 | 2.32 / 1.98 | 14.2 / 14.2 | 389 / 384 |
+| ff_hot | hs=1 | 0.1 | 12.5 | 0.12 / 1.92 | 23.2 / 22.3 | 234 / 374 |
+| ff_hot | hs=1 | 0.2 | 6.27 | 2.20 / 3.70 | 22.1 / 21.6 | 435 / 596 |
+| ff_hot | hs=1 | 0.4 | 3.16 | 4.23 / 4.92 | 21.8 / 21.5 | 571 / 628 |
+| ff_hot | hs=1 | 0.7 | 1.82 | 5.31 / 5.60 | 21.6 / 21.4 | 617 / 643 |
+| ff_hot | hs=1 | 1.0 | 1.29 | 5.86 / 5.94 | 21.4 / 21.2 | 636 / 650 |
+| ff_hot | hs=0 | 0.1 | 62.3 | 0.14 / 0.17 | 20.4 / 18.9 | 598 / 70 |
+| ff_hot | hs=0 | 0.2 | 31.3 | 0.37 / 1.47 | 19.3 / 18.4 | 66 / 439 |
+| ff_hot | hs=0 | 0.4 | 15.8 | 2.17 / 3.04 | 19.6 / 18.7 | 450 / 534 |
+| ff_hot | hs=0 | 0.7 | 9.11 | 3.62 / 4.18 | 20.1 / 19.2 | 539 / 576 |
+| ff_hot | hs=0 | 1.0 | 6.46 | 4.49 / 4.81 | 20.2 / 19.4 | 578 / 597 |
 
-Spread of the 50% delay over all ten settings, rising and falling steps together: tt 3.2 ns; ss_cold 2.8 ns; ff_hot 3.7 ns. Longest 1% settling: tt 621 ns; ss_cold 610 ns; ff_hot 647 ns.
+Spread of the 50% delay over all ten settings, rising and falling steps together: tt 3.6 ns; ss_cold 2.5 ns; ff_hot 4.9 ns. Longest 1% settling: tt 601 ns; ss_cold 457 ns; ff_hot 650 ns.
 
 ![step response at tt, every setting: rising and falling steps normalised, and the error against the final level in % of the step with the 1% band; [W], transistors, core extracted, other leaves schematic](img/step_tt.png)
 
@@ -127,19 +128,31 @@ Spread of the 50% delay over all ten settings, rising and falling steps together
 
 [W] noise bench (benches/noise.sp, .noise on the whole receiver), tt, hs=1, VCTRL=1.0, transistors, core extracted, other leaves schematic.
 
-Input-referred current noise at 1 MHz: **5.50 pA/rtHz** (9.99 pW/rtHz optical at 0.55 A/W, 850 nm); the converter's res_high_po load makes 0.3% of the output noise power there.
+Input-referred current noise at 1 MHz: **5.05 pA/rtHz** (9.18 pW/rtHz optical at 0.55 A/W, 850 nm); the converter's res_high_po load makes 0.4% of the output noise power there.
 
 ![input-referred and output noise density, 100 kHz to 100 MHz, tt, hs=1, VCTRL=1.0; [W], transistors, core extracted, other leaves schematic](img/noise_tt.png)
 
 ## Linearity
 
-[W] thd bench (benches/thd.sp, scripts/thd.py): a 1 MHz photocurrent, fully modulated, sized for 300 mV peak-to-peak at OUT, hs=1, VCTRL=1.0, transistors, core extracted, other leaves schematic.
+A 1 MHz photocurrent, fully modulated, sized from the setting's own TZ for vpp peak-to-peak at OUT (benches/thd.sp, its .param vpp; scripts/thd.py). [W] thd bench at the top setting (row thd, the deck's own vpp, 300 mV) and at the range bottoms, VCTRL=0.1 (row thd_bottom, 150 mV), both at most -34 dB; [thd_bottom300] the range bottoms at 300 mV, a record that no row's bar judges; transistors, core extracted, other leaves schematic.
 
-| corner | THD (dB) | OUT peak-to-peak (mV) |
-|---|---|---|
-| tt | -42.52 | 309.2 |
-| ss_cold | -41.14 | 306.9 |
-| ff_hot | -45.87 | 317.4 |
+| run | corner | setting | vpp (mV) | THD (dB) | OUT peak-to-peak (mV) | judged by |
+|---|---|---|---|---|---|---|
+| [W] | tt | hs=1, VCTRL=1.0 | 300 | -44.72 | 310.6 | row thd, at most -34 dB |
+| [W] | tt | hs=1, VCTRL=0.1 | 150 | -31.95 | 137.2 | row thd_bottom, at most -34 dB **(misses)** |
+| [W] | tt | hs=0, VCTRL=0.1 | 150 | -32.34 | 134.8 | row thd_bottom, at most -34 dB **(misses)** |
+| [W] | ss_cold | hs=1, VCTRL=1.0 | 300 | -42.09 | 301.8 | row thd, at most -34 dB |
+| [W] | ss_cold | hs=1, VCTRL=0.1 | 150 | -30.50 | 134.6 | row thd_bottom, at most -34 dB **(misses)** |
+| [W] | ss_cold | hs=0, VCTRL=0.1 | 150 | -30.72 | 133.3 | row thd_bottom, at most -34 dB **(misses)** |
+| [W] | ff_hot | hs=1, VCTRL=1.0 | 300 | -43.79 | 315.3 | row thd, at most -34 dB |
+| [W] | ff_hot | hs=1, VCTRL=0.1 | 150 | -28.31 | 132.9 | row thd_bottom, at most -34 dB **(misses)** |
+| [W] | ff_hot | hs=0, VCTRL=0.1 | 150 | -28.74 | 129.9 | row thd_bottom, at most -34 dB **(misses)** |
+| [thd_bottom300] | tt | hs=1, VCTRL=0.1 | 300 | -17.72 | 221.1 | a record, no bar |
+| [thd_bottom300] | tt | hs=0, VCTRL=0.1 | 300 | -18.03 | 218.4 | a record, no bar |
+| [thd_bottom300] | ss_cold | hs=1, VCTRL=0.1 | 300 | -15.23 | 200.8 | a record, no bar |
+| [thd_bottom300] | ss_cold | hs=0, VCTRL=0.1 | 300 | -15.40 | 199.3 | a record, no bar |
+| [thd_bottom300] | ff_hot | hs=1, VCTRL=0.1 | 300 | -13.11 | 186.3 | a record, no bar |
+| [thd_bottom300] | ff_hot | hs=0, VCTRL=0.1 | 300 | -13.33 | 182.7 | a record, no bar |
 
 ## Supply rejection
 
@@ -149,18 +162,18 @@ Input-referred current noise at 1 MHz: **5.50 pA/rtHz** (9.99 pW/rtHz optical at
 
 | corner | range | VCTRL (V) | V(OUT)/V(VDD) 100 kHz (dB) | V(OUT)/V(VDD) 1 MHz (dB) | V(OUT)/V(VDD) 10 MHz (dB) | input-referred 100 kHz (nA/V) | input-referred 1 MHz (nA/V) | input-referred 10 MHz (nA/V) |
 |---|---|---|---|---|---|---|---|---|
-| tt | hs=1 | 1.0 | -24.13 | -3.96 | 14.63 | 778 | 7.54e+03 | 7.64e+04 |
-| tt | hs=1 | 0.1 | -25.41 | -23.47 | -7.41 | 6.81e+03 | 8.36e+03 | 5.99e+04 |
-| tt | hs=0 | 1.0 | -18.86 | -17.43 | 3.42 | 7.14e+03 | 7.99e+03 | 1.05e+05 |
-| tt | hs=0 | 0.1 | -26.40 | -23.37 | -14.78 | 3.04e+04 | 4.23e+04 | 1.28e+05 |
-| ss_cold | hs=1 | 1.0 | -21.15 | -4.23 | 15.02 | 1.09e+03 | 7.32e+03 | 7.72e+04 |
-| ss_cold | hs=1 | 0.1 | -23.63 | -23.06 | -6.53 | 8.25e+03 | 8.62e+03 | 6.31e+04 |
-| ss_cold | hs=0 | 1.0 | -16.80 | -15.16 | 4.17 | 9.01e+03 | 1.04e+04 | 1.11e+05 |
-| ss_cold | hs=0 | 0.1 | -24.37 | -21.39 | -13.31 | 3.79e+04 | 5.23e+04 | 1.45e+05 |
-| ff_hot | hs=1 | 1.0 | -27.32 | -4.85 | 13.06 | 590 | 7.41e+03 | 7.56e+04 |
-| ff_hot | hs=1 | 0.1 | -26.99 | -23.84 | -9.29 | 6.03e+03 | 8.53e+03 | 5.49e+04 |
-| ff_hot | hs=0 | 1.0 | -21.39 | -20.00 | 1.61 | 5.84e+03 | 6.48e+03 | 1.01e+05 |
-| ff_hot | hs=0 | 0.1 | -28.18 | -25.17 | -16.89 | 2.63e+04 | 3.66e+04 | 1.14e+05 |
+| tt | hs=1 | 1.0 | -21.12 | -3.51 | 14.41 | 1.14e+03 | 8.24e+03 | 7.71e+04 |
+| tt | hs=1 | 0.1 | -25.55 | -24.55 | -7.29 | 6.76e+03 | 7.47e+03 | 6.07e+04 |
+| tt | hs=0 | 1.0 | -18.27 | -16.57 | 3.33 | 7.89e+03 | 9.17e+03 | 1.08e+05 |
+| tt | hs=0 | 0.1 | -26.00 | -24.54 | -16.28 | 3.2e+04 | 3.74e+04 | 1.08e+05 |
+| ss_cold | hs=1 | 1.0 | -20.83 | -4.56 | 14.87 | 1.21e+03 | 7.63e+03 | 7.76e+04 |
+| ss_cold | hs=1 | 0.1 | -23.42 | -21.94 | -6.16 | 9.07e+03 | 1.07e+04 | 6.76e+04 |
+| ss_cold | hs=0 | 1.0 | -14.78 | -12.65 | 4.19 | 1.21e+04 | 1.5e+04 | 1.13e+05 |
+| ss_cold | hs=0 | 0.1 | -23.71 | -20.85 | -12.56 | 4.38e+04 | 6.07e+04 | 1.62e+05 |
+| ff_hot | hs=1 | 1.0 | -22.07 | -3.34 | 13.28 | 1.02e+03 | 8.26e+03 | 7.65e+04 |
+| ff_hot | hs=1 | 0.1 | -27.27 | -24.80 | -8.98 | 5.53e+03 | 7.2e+03 | 5.58e+04 |
+| ff_hot | hs=0 | 1.0 | -20.69 | -18.90 | 2.02 | 5.96e+03 | 6.88e+03 | 1.04e+05 |
+| ff_hot | hs=0 | 0.1 | -28.21 | -27.18 | -19.75 | 2.48e+04 | 2.74e+04 | 8.06e+04 |
 
 ![V(OUT)/V(VDD) against frequency at tt, the four extreme settings; [settings], transistors, core extracted, other leaves schematic](img/psrr_tt.png)
 
@@ -172,13 +185,13 @@ benches/range.sp: a DC sweep of the photocurrent at the four extreme settings. I
 
 | run | corner | hs=1, VCTRL=1.0: range (uA) / swing (mV) | hs=1, VCTRL=0.1: range (uA) / swing (mV) | hs=0, VCTRL=1.0: range (uA) / swing (mV) | hs=0, VCTRL=0.1: range (uA) / swing (mV) |
 |---|---|---|---|---|---|
-| [range] | tt | 6.34 / 296 | 15.4 / 207 | 31.8 / 296 | 77.7 / 208 |
-| [range] | ss_cold | 4.87 / 295 | 14.8 / 211 | 24.5 / 295 | 74.9 / 212 |
-| [range] | ff_hot | 8.09 / 303 | 11.8 / 162 | 40.5 / 303 | 59.4 / 162 |
-| [range_hot] | ss, 1.62 V, 85 C, high R and C | 4.51 / 292 | 7.24 / 136 | 22.7 / 292 | 36.3 / 136 |
-| [range_hot] | ff, 1.62 V, 85 C, low R and C | 4.75 / 296 | 5.22 / 114 | 23.9 / 296 | 26.1 / 114 |
+| [range] | tt | 6.76 / 298 | 17.1 / 230 | 33.9 / 298 | 86.7 / 230 |
+| [range] | ss_cold | 5.1 / 294 | 14.9 / 208 | 25.7 / 295 | 75.4 / 209 |
+| [range] | ff_hot | 7.74 / 300 | 13.6 / 195 | 38.7 / 300 | 68.5 / 195 |
+| [range_hot] | ss, 1.62 V, 85 C, high R and C | 4.8 / 294 | 10.2 / 166 | 24.1 / 294 | 51.2 / 167 |
+| [range_hot] | ff, 1.62 V, 85 C, low R and C | 4.97 / 297 | 8.33 / 148 | 24.9 / 297 | 41.7 / 148 |
 
-At 1.62 V the range bottoms' full scale moves OUT by 211 to 212 mV (ss_cold); 136 to 136 mV (ss at 1.62 V, 85 C); 114 to 114 mV (ff at 1.62 V, 85 C) of the 300 mV. The 100 mV step at 1.62 V and 85 C, at other crossings, is in the crossings' summary below.
+At 1.62 V the range bottoms' full scale moves OUT by 208 to 209 mV (ss_cold); 166 to 167 mV (ss at 1.62 V, 85 C); 148 to 148 mV (ff at 1.62 V, 85 C) of the 300 mV. The 100 mV step at 1.62 V and 85 C, at other crossings, is in the crossings' summary below.
 
 ## Transimpedance against the bias current
 
@@ -188,18 +201,18 @@ benches/tzbias.sp: the ac bench with IBIAS at 9, 10 and 11 uA. By the law TZ mov
 
 | corner | range | VCTRL (V) | TZ at 9 / 10 / 11 uA (dBOhm) | change at 9 / 11 uA (dB) | bandwidth at 9 / 10 / 11 uA (MHz) |
 |---|---|---|---|---|---|
-| tt | hs=1 | 1.0 | 98.93 / 98.04 / 97.23 | +0.89 / -0.81 | 14.5 / 16.3 / 18.1 |
-| tt | hs=1 | 0.1 | 79.05 / 78.13 / 77.29 | +0.92 / -0.84 | 15.6 / 17.8 / 20.1 |
-| tt | hs=0 | 1.0 | 84.95 / 84.06 / 83.25 | +0.89 / -0.81 | 14.5 / 16.3 / 18.1 |
-| tt | hs=0 | 0.1 | 65.07 / 64.15 / 63.31 | +0.92 / -0.84 | 15.6 / 17.9 / 20.1 |
-| ss_cold | hs=1 | 1.0 | 98.95 / 98.06 / 97.25 | +0.89 / -0.81 | 16.4 / 18.4 / 20.4 |
-| ss_cold | hs=1 | 0.1 | 79.21 / 78.27 / 77.42 | +0.94 / -0.86 | 18.1 / 20.6 / 23.2 |
-| ss_cold | hs=0 | 1.0 | 84.97 / 84.09 / 83.28 | +0.89 / -0.81 | 16.4 / 18.4 / 20.4 |
-| ss_cold | hs=0 | 0.1 | 65.24 / 64.30 / 63.44 | +0.94 / -0.86 | 18.1 / 20.6 / 23.2 |
-| ff_hot | hs=1 | 1.0 | 98.06 / 97.26 / 96.52 | +0.80 / -0.74 | 11.5 / 13.0 / 14.4 |
-| ff_hot | hs=1 | 0.1 | 78.54 / 77.65 / 76.83 | +0.89 / -0.81 | 12.1 / 13.8 / 15.6 |
-| ff_hot | hs=0 | 1.0 | 84.08 / 83.28 / 82.54 | +0.80 / -0.74 | 11.6 / 13.0 / 14.5 |
-| ff_hot | hs=0 | 0.1 | 64.56 / 63.67 / 62.86 | +0.89 / -0.81 | 12.1 / 13.9 / 15.6 |
+| tt | hs=1 | 1.0 | 98.46 / 97.74 / 97.03 | +0.72 / -0.70 | 13.8 / 16.4 / 19.2 |
+| tt | hs=1 | 0.1 | 78.96 / 78.05 / 77.20 | +0.91 / -0.85 | 15.3 / 18.6 / 22.2 |
+| tt | hs=0 | 1.0 | 84.48 / 83.76 / 83.05 | +0.72 / -0.70 | 13.9 / 16.4 / 19.2 |
+| tt | hs=0 | 0.1 | 64.98 / 64.07 / 63.22 | +0.91 / -0.85 | 15.3 / 18.6 / 22.3 |
+| ss_cold | hs=1 | 1.0 | 98.30 / 97.53 / 96.78 | +0.76 / -0.75 | 19.4 / 22.6 / 25.7 |
+| ss_cold | hs=1 | 0.1 | 78.60 / 77.66 / 76.79 | +0.94 / -0.86 | 22.2 / 26.4 / 30.4 |
+| ss_cold | hs=0 | 1.0 | 84.32 / 83.56 / 82.80 | +0.76 / -0.75 | 19.4 / 22.6 / 25.7 |
+| ss_cold | hs=0 | 0.1 | 64.62 / 63.68 / 62.81 | +0.94 / -0.86 | 22.2 / 26.4 / 30.4 |
+| ff_hot | hs=1 | 1.0 | 98.56 / 97.78 / 97.05 | +0.79 / -0.73 | 10.5 / 11.8 / 13.1 |
+| ff_hot | hs=1 | 0.1 | 78.93 / 78.09 / 77.32 | +0.84 / -0.77 | 11.1 / 12.7 / 14.3 |
+| ff_hot | hs=0 | 1.0 | 84.58 / 83.80 / 83.07 | +0.79 / -0.73 | 10.5 / 11.9 / 13.2 |
+| ff_hot | hs=0 | 0.1 | 64.95 / 64.11 / 63.34 | +0.84 / -0.77 | 11.2 / 12.8 / 14.4 |
 
 ## Power
 
@@ -207,41 +220,44 @@ benches/tzbias.sp: the ac bench with IBIAS at 9, 10 and 11 uA. By the law TZ mov
 
 | corner | range | VCTRL (V) | power (uW) |
 |---|---|---|---|
-| tt | hs=1 | 1.0 | 390.4 |
-| tt | hs=1 | 0.1 | 299.8 |
-| tt | hs=0 | 1.0 | 390.3 |
-| tt | hs=0 | 0.1 | 299.7 |
+| tt | hs=1 | 1.0 | 362.6 |
+| tt | hs=1 | 0.1 | 293.4 |
+| tt | hs=0 | 1.0 | 362.5 |
+| tt | hs=0 | 0.1 | 293.4 |
 
 ## Every row of the whole run
 
-[W] least and greatest value of each row over its corners, settings and samples, from build/signoff/dahtia/spec/values.csv; signoff's own table (spec/table.md) judges them against their limits. Rows on transistors, the core extracted from its layout (capacitance only) with the other 8 leaves (bias, cci1, cci2, cci2r, ctrl, cvc, fvf, range_drv) as schematics.
+[W] least and greatest value of each row over its corners, settings and samples, from build/signoff/dahtia/spec/values.csv; signoff's own table (spec/table.md) judges them against their limits. Rows on transistors, the core extracted from its layout (capacitance only) with the other 9 leaves (bias, cci1, cci2, cci2r, ctrl, cvc, dkp, fvf, range_drv) as schematics.
 
 | row | least | where | greatest | where | unit |
 |---|---|---|---|---|---|
-| function_tt | 2.584 | tt | 2.584 | tt | dB |
-| function | 2.398 | ss_cold | 3.325 | ff_hot | dB |
-| tz_hs_top | 97.26 | ff_hot hs=1 vctrl=1.0 | 98.06 | ss_cold hs=1 vctrl=1.0 | dBOhm |
-| tz_hc_bottom | 63.67 | ff_hot hs=0 vctrl=0.1 | 64.3 | ss_cold hs=0 vctrl=0.1 | dBOhm |
-| bandwidth | 12.98 | ff_hot hs=1 vctrl=1.0 | 20.64 | ss_cold hs=0 vctrl=0.1 | MHz |
-| overshoot | 0.05481 | ff_hot hs=0 vctrl=0.1 | 5.5 | ff_hot hs=1 vctrl=1.0 | % |
-| noise | 5.497 | tt hs=1 vctrl=1.0 | 5.497 | tt hs=1 vctrl=1.0 | pA/rtHz |
-| noise_stretch | 5.497 | tt hs=1 vctrl=1.0 | 5.497 | tt hs=1 vctrl=1.0 | pA/rtHz |
-| mismatch_pd_bias | 0.465 | ss_cold hs=1 vctrl=1.0 sample 1 | 24.69 | ss_cold hs=1 vctrl=1.0 sample 34 | mV |
-| mismatch_tz | -1.082 | ss_cold hs=1 vctrl=1.0 sample 8 | 1.123 | ss_cold hs=1 vctrl=1.0 sample 10 | dB |
-| thd | -45.87 | ff_hot hs=1 vctrl=1.0 | -41.14 | ss_cold hs=1 vctrl=1.0 | dB |
-| power | 299.7 | tt hs=0 vctrl=0.1 | 390.4 | tt hs=1 vctrl=1.0 | uW |
-| stability | 62.85 | tt hs=0 vctrl=1.0 | 94.98 | ff_hot hs=0 vctrl=1.0 | deg |
-| model | 0.0332 | tt | 0.04134 | ss_cold | dB |
-| delay_spread | 2.252 | ss_cold | 3.033 | ff_hot | ns |
-| loop_alive | -16.84 | ff_hot hs=0 vctrl=0.1 | 105.9 | ff_hot hs=1 vctrl=0.1 | dB |
-| bw_ratio | 1.065 | ff_hot hs=1 | 1.122 | ss_cold hs=0 |  |
-| bandwidth_goal | 12.98 | ff_hot hs=1 vctrl=1.0 | 20.64 | ss_cold hs=0 vctrl=0.1 | MHz |
-| bandwidth_tt | 16.26 | tt hs=1 vctrl=1.0 | 17.86 | tt hs=0 vctrl=0.1 | MHz |
-| delay_spread_tr | 2.313 | ss_cold | 3.582 | ff_hot | ns |
-| headroom | 75.93 | ss_cold hs=1 vctrl=1.0 | 1786 | ff_hot hs=0 vctrl=0.1 | mV |
-| m7_triode | 41.02 | ss_cold hs=1 vctrl=1.0 | 224.1 | ff_hot hs=1 vctrl=1.0 | mV |
-| mismatch_tz_bottom | -0.9281 | ss_cold hs=0 vctrl=0.1 sample 8 | 1.183 | ss_cold hs=1 vctrl=0.1 sample 38 | dB |
-| d7_offset | 0.7573 | ss_cold hs=0 vctrl=0.1, sigma of 40 samples | 0.7575 | ss_cold hs=1 vctrl=0.1, sigma of 40 samples | mV |
+| function_tt | 2.643 | tt | 2.643 | tt | dB |
+| function | 2.643 | tt | 3.007 | ss_cold | dB |
+| tz_hs_top | 97.53 | ss_cold hs=1 vctrl=1.0 | 97.78 | ff_hot hs=1 vctrl=1.0 | dBOhm |
+| tz_hc_bottom | 63.68 | ss_cold hs=0 vctrl=0.1 | 64.11 | ff_hot hs=0 vctrl=0.1 | dBOhm |
+| bandwidth | 11.82 | ff_hot hs=1 vctrl=1.0 | 26.37 | ss_cold hs=0 vctrl=0.1 | MHz |
+| overshoot | 0.07643 | tt hs=1 vctrl=0.1 | 5.937 | ff_hot hs=1 vctrl=1.0 | % |
+| noise | 5.048 | tt hs=1 vctrl=1.0 | 5.048 | tt hs=1 vctrl=1.0 | pA/rtHz |
+| noise_stretch | 5.048 | tt hs=1 vctrl=1.0 | 5.048 | tt hs=1 vctrl=1.0 | pA/rtHz |
+| mismatch_pd_bias | 0.5288 | ss_cold hs=1 vctrl=1.0 sample 1 | 24.73 | ss_cold hs=1 vctrl=1.0 sample 34 | mV |
+| mismatch_tz | -0.5604 | ss_cold hs=1 vctrl=1.0 sample 28 | 0.8606 | ss_cold hs=1 vctrl=1.0 sample 38 | dB |
+| thd | -44.72 | tt hs=1 vctrl=1.0 | -42.09 | ss_cold hs=1 vctrl=1.0 | dB |
+| power | 293.4 | tt hs=0 vctrl=0.1 | 362.6 | tt hs=1 vctrl=1.0 | uW |
+| stability | 62.81 | tt hs=0 vctrl=1.0 | 95.27 | ff_hot hs=1 vctrl=1.0 | deg |
+| model | 0.01852 | ff_hot | 0.0314 | tt | dB |
+| delay_spread | 2.14 | ss_cold | 3.255 | ff_hot | ns |
+| loop_alive | -72.28 | ff_hot hs=0 vctrl=0.1 | 106.9 | ff_hot hs=1 vctrl=0.1 | dB |
+| bw_ratio | 1.076 | ff_hot hs=1 | 1.166 | ss_cold hs=0 |  |
+| bandwidth_goal | 11.82 | ff_hot hs=1 vctrl=1.0 | 26.37 | ss_cold hs=0 vctrl=0.1 | MHz |
+| bandwidth_tt | 16.41 | tt hs=1 vctrl=1.0 | 18.63 | tt hs=0 vctrl=0.1 | MHz |
+| delay_spread_tr | 2.011 | ss_cold | 3.993 | ff_hot | ns |
+| headroom | 66.15 | ss_cold hs=0 vctrl=0.1 | 1803 | ff_hot hs=0 vctrl=0.1 | mV |
+| m7_triode | 55.09 | tt hs=1 vctrl=1.0 | 117.2 | ff_hot hs=1 vctrl=1.0 | mV |
+| mismatch_tz_bottom | -0.891 | ss_cold hs=0 vctrl=0.1 sample 1 | 1.043 | ss_cold hs=0 vctrl=0.1 sample 9 | dB |
+| d7_offset | 0.8347 | ss_cold hs=0 vctrl=0.1, sigma of 40 samples | 0.8347 | ss_cold hs=1 vctrl=0.1, sigma of 40 samples | mV |
+| step_reach | 90.44 | ff_hot hs=0 vctrl=0.1 | 100.4 | ff_hot hs=1 vctrl=1.0 | mV |
+| thd_bottom | -32.34 | tt hs=0 vctrl=0.1 vpp=0.15 | -28.31 | ff_hot hs=1 vctrl=0.1 vpp=0.15 | dB |
+| pd_bias_all | 0.5288 | ss_cold hs=1 vctrl=1.0 sample 1 | 44.36 | ss_cold hs=0 vctrl=0.1 sample 34 | mV |
 
 ## The model's agreement
 
@@ -249,31 +265,37 @@ The model bench (benches/model.py, model/dahtia.va) of [W]: tz_err_db, the large
 
 | corner | tz_err_db | delay_var_ns | bench |
 |---|---|---|---|
-| tt | 0.0332 | 2.44 | ran |
-| ss_cold | 0.0413 | 2.25 | ran |
-| ff_hot | 0.0333 | 3.03 | ran |
+| tt | 0.0314 | 2.6 | ran |
+| ss_cold | 0.0278 | 2.14 | ran |
+| ff_hot | 0.0185 | 3.25 | ran |
 
 ## Records outside the sign-off
 
-[docs/mismatch300.md](mismatch300.md), made by `make mismatch300` (tools/mismatch300.py): `signoff sim signoff/dahtia.toml mismatch --corner CORNER --samples 300 --at hs=1 --at vctrl=1.0`, one fixed seed a sample, at ss_cold and ff_hot, on commit 20d14eb, schematic, with core extracted from its layout: 300 samples at the top setting (the rows hold 40).
+[docs/mismatch300.md](mismatch300.md), a record beside the mismatch rows, made by `make mismatch300` (tools/mismatch300.py): `signoff sim signoff/dahtia.toml mismatch --corner CORNER --samples 300 --at hs=1 --at vctrl=1.0` (mismatch_tz); `signoff sim signoff/dahtia.toml mismatch --corner CORNER --samples 300 --at hs=0,1 --at vctrl=0.1` (mismatch_tz_bottom), one fixed seed a sample, at ss_cold and ff_hot, on commit ea665b9, on the **schematic, with core extracted from its layout** (the record's words: core extracted): 300 samples at hs=1.0 vctrl=1.0 (row mismatch_tz), at ss_cold and ff_hot; 300 samples at hs=0.0 vctrl=0.1, hs=1.0 vctrl=0.1 (row mismatch_tz_bottom), at ss_cold and ff_hot.
 
-| corner | setting | samples | dead | outside +-1.5 dB | TZ deviation least | greatest | sigma |
-|---|---|---|---|---|---|---|---|
-| ss_cold | hs=1.0 vctrl=1.0 | 300 | 0 | 0 | -1.08 dB | +1.16 dB | 0.40 dB |
-| ff_hot | hs=1.0 vctrl=1.0 | 300 | 0 | 0 | -1.33 dB | +1.10 dB | 0.38 dB |
+| corner | setting | row (bounds) | samples | no value | dead | outside the bounds | TZ deviation least | greatest | sigma | D7 offset sigma |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | hs=1.0 vctrl=1.0 | mismatch_tz (-1.5 to +1.5 dB) | 300 | 0 | 0 | 0 | -0.99 dB | +1.30 dB | 0.37 dB | 0.85 mV |
+| ss_cold | hs=0.0 vctrl=0.1 | mismatch_tz_bottom (-1.5 to +1.5 dB) | 300 | 0 | 0 | 2 | -1.40 dB | +1.78 dB | 0.51 dB | 0.83 mV |
+| ss_cold | hs=1.0 vctrl=0.1 | mismatch_tz_bottom (-1.5 to +1.5 dB) | 300 | 0 | 0 | 0 | -1.22 dB | +1.46 dB | 0.46 dB | 0.83 mV |
+| ff_hot | hs=1.0 vctrl=1.0 | mismatch_tz (-1.5 to +1.5 dB) | 300 | 0 | 0 | 0 | -0.79 dB | +1.13 dB | 0.33 dB | 0.81 mV |
+| ff_hot | hs=0.0 vctrl=0.1 | mismatch_tz_bottom (-1.5 to +1.5 dB) | 300 | 0 | 0 | 1 | -1.30 dB | +1.55 dB | 0.44 dB | 0.83 mV |
+| ff_hot | hs=1.0 vctrl=0.1 | mismatch_tz_bottom (-1.5 to +1.5 dB) | 300 | 0 | 0 | 0 | -1.00 dB | +1.19 dB | 0.40 dB | 0.83 mV |
 
-[docs/crossings.md](crossings.md), made by `make crossings` (tools/crossings.py) on commit 65bd63f, on the schematic: the benches at the crossings of process, 1.62 V, temperature and R outside the locked corners; least or worst of each bench's settings.
+[docs/crossings.md](crossings.md), made by `make crossings` (tools/crossings.py) on commit ea665b9, on the **core extracted from its layout, every other leaf schematic** (the page's words: core extracted); 10 crossings. Netlists as the page's tables name them: ac, thd, step, delay: the drawn core's extraction; headroom: the schematic core, build/core.spice, which the bench reads itself. The page's own marks, not rows: thd_100mVpp (thd.thd_db at most -34); reach_95mV (step.reach_mv at least 95). The benches at the crossings of process, 1.62 V, temperature and R outside the locked corners; per crossing the worst of each bench's settings that a column names (THD at the range bottoms at 100 mVpp judged by the page's mark; at 300 mVpp recorded only).
 
-| crossing | least bandwidth (MHz) | THD (dB) | 100 mV step reached at the range bottoms (mV) | least headroom (mV) | delay spread (ns) | rows missed |
-|---|---|---|---|---|---|---|
-| ss_highR_hot_lowV | 14.88 | -38.5 | 86.61 | 111.9 | 3.054 | none |
-| ss_lowR_hot_lowV | 12.66 | -31.42 | 61.37 | 75.43 | 3.949 | thd |
-| fs_highR_hot_lowV | 15.21 | -35.98 | 86.27 | 63.9 | 2.921 | none |
-| fs_lowR_hot_lowV | 13.11 | -30.8 | 63.45 | 63.9 | 3.644 | thd |
-| sf_highR_hot_lowV | 15.35 | -40.04 | 90.39 | 99.53 | 2.954 | none |
-| sf_lowR_hot_lowV | 13.15 | -37.01 | 73.72 | 78.33 | 3.925 | none |
-| ff_highR_cold_lowV | 19.77 | -41.95 | 93.7 | 98.7 | 2.308 | none |
-| ff_lowR_cold_lowV | 17.67 | -40.96 | 92.76 | 98.7 | 2.627 | none |
+| crossing | least bandwidth (MHz) | THD at the top, 300 mVpp (dB) | THD at the range bottoms, 100 mVpp, worse of hs=0/1 (dB) | same at 300 mVpp, recorded (dB) | step reach at the range bottoms, less of hs=0/1 (mV) | least headroom (mV) | delay spread (ns) | rows and marks missed |
+|---|---|---|---|---|---|---|---|---|
+| ss_highR_hot_lowV | 13.6 | -39.44 | -30.59 | -11.14 | 88.59 | 114.1 | 3.55 | step_reach, thd_100mVpp |
+| ss_lowR_hot_lowV | 11.01 | -36.8 | -19.23 | -7.33 | 74.66 | 76.04 | 4.435 | delay_spread_tr, step_reach, thd_100mVpp |
+| fs_highR_hot_lowV | 13.8 | -36.73 | -30.71 | -12.12 | 88.63 | 60.66 | 3.305 | step_reach, thd_100mVpp |
+| fs_lowR_hot_lowV | 11 | -36.44 | -20.88 | -8.342 | 77.64 | 63.9 | 4.241 | delay_spread_tr, step_reach, thd_100mVpp |
+| sf_highR_hot_lowV | 15.41 | -41.28 | -32.99 | -12.62 | 89.94 | 130.7 | 3.258 | step_reach, thd_100mVpp |
+| sf_lowR_hot_lowV | 11.72 | -39.49 | -25.79 | -8.832 | 84.98 | 79.05 | 4.278 | delay_spread_tr, step_reach, thd_100mVpp |
+| ff_highR_cold_lowV | 24.56 | -41.85 | -37.39 | -19.24 | 93.12 | 110.2 | 2.251 | step_reach |
+| ff_lowR_cold_lowV | 15.7 | -44.3 | -34.23 | -16.28 | 92.34 | 121.4 | 3.019 | step_reach |
+| ff_highR_hot_lowV | 15.53 | -40.13 | -33.06 | -13.56 | 89.97 | 111 | 3.076 | step_reach, thd_100mVpp |
+| ff_lowR_hot_lowV | 11.54 | -39.45 | -27.11 | -9.843 | 86.27 | 104.9 | 4.142 | delay_spread_tr, step_reach, thd_100mVpp |
 
 ## Layout of the core
 

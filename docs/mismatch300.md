@@ -1,6 +1,6 @@
 # Mismatch at the top setting and at the range bottoms, 300 samples
 
-Made by `make mismatch300` (tools/mismatch300.py): `signoff sim signoff/dahtia.toml mismatch --corner CORNER --samples 300 --at hs=1 --at vctrl=1.0` (mismatch_tz); `signoff sim signoff/dahtia.toml mismatch --corner CORNER --samples 300 --at hs=0,1 --at vctrl=0.1` (mismatch_tz_bottom), one fixed seed a sample, at ss_cold and ff_hot, on commit 4178e31 with uncommitted changes. Netlist: **schematic, with core extracted from its layout**.
+Made by `make mismatch300` (tools/mismatch300.py): `signoff sim signoff/dahtia.toml mismatch --corner CORNER --samples 300 --at hs=1 --at vctrl=1.0` (mismatch_tz); `signoff sim signoff/dahtia.toml mismatch --corner CORNER --samples 300 --at hs=0,1 --at vctrl=0.1` (mismatch_tz_bottom), one fixed seed a sample, at ss_cold and ff_hot, on commit ea665b9. Netlist: **schematic, with core extracted from its layout**.
 
 A record, not a row: the rows hold 40 samples, at ss_cold only. Dead: tz_dev_db below -20 dB or D7 more than 50 mV off VC2. tz_dev_db is the sample's transimpedance less the mismatch-free value of the same run; outside: beyond the bounds of the row that holds the setting; d7_offset_mv is V(D7) - V(VC2) in the dark; sigma over the samples (n - 1).
 

@@ -15,7 +15,7 @@ other leaves schematic), and `make mismatch300` and `make crossings` (eight cros
 same circuit. Findings 13 to 17 and 23 (the third review, of the window at 1.62 V) and S1 to S10 (a review of
 the dark-point servo's plan, made before it went into the circuit, by simulation of the servo without its IB
 floor: scratch decks, schematic core, except where a row names a bench): the whole `signoff run` on commit
-CIRCUITCOMMIT (README), `make crossings` (ten crossings, extracted core) and
+ea665b9 (README), `make crossings` (ten crossings, extracted core) and
 docs/failures.md items 41 to 46.
 
 | # | finding | fix in the circuit | test or run that shows it | state |
