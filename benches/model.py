@@ -33,8 +33,8 @@ extracted) and $SIGNOFF_VDD set::
      kz, kb, vb, kd, td), iq0..iq2, gz, cz.
    - cci1 (one run per range): cci1 with bias and range_drv as drivers, Y = VREF 0.9 V through
      10 kOhm, NBD from dkp with DKP_G held at the servo run's level, X = IN with the photodiode
-     (1 pF, 100 MOhm) and an ac current source out of IN, an ammeter between IN and X; Z and ZR held by voltage sources at the core run's input and
-     replica-input levels. Ops in the dark: V(IN), I(Z), I(ZR); ac: X's impedance and the Z/X
+     (1 pF, 100 MOhm) and an ac current source out of IN, an ammeter between IN and X; Z and ZR
+     held by voltage sources at the core run's input and replica-input levels. Ops in the dark: V(IN), I(Z), I(ZR); ac: X's impedance and the Z/X
      current ratio: vos_in, gx, ga, go, cg, cc, cx, k1, k0, tzc, iz0_hs, iz0_hc, izr0.
    The block runs use VC2 = VC2_BLOCK only (0.02 to 0.33 V), none of them within 3 mV of the
    VC2 of a compared VCTRL (checked before the runs with the design's 0.3 and after the ctrl fit
