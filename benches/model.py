@@ -52,9 +52,13 @@ extracted) and $SIGNOFF_VDD set::
    1.5 us long. The comparison's settings are not block-run settings: the blocks ran VC2 at
    VC2_BLOCK, never at 0.3 * VCTRL_CMP.
 
+4. The shipped defaults (compare/va_default/), at the corner whose fit they are (fit.DEFAULT_CORNER):
+   the same model runs with no parameter on the .model line, so model/dahtia.va's own defaults.
+
 Prints ``tz_err_db`` (largest |model - transistors| TZ at 10 kHz over VCTRL_CMP in both ranges)
 and ``delay_var_ns`` (max - min of the model's 50 % delay of the rising step over the same
-settings); per setting, as '#' lines, both TZs, both delays, both dark levels and supply
+settings); at the defaults' corner also ``tz_err_default_db`` (the same TZ error with the file's
+defaults); per setting, as '#' lines, both TZs, both delays, both dark levels and supply
 currents, and the transistors' delay spread. Exits non-zero with a message when a simulation
 fails, a run file is missing or garbled, or a fit cannot be made.
 """
@@ -489,7 +493,16 @@ def main(argv=None) -> int:
         (mdir / ".spiceinit").write_text("\n".join(SPICEINIT + [f"osdi {osdi}"]) + "\n")
         mruns = {hs: pool.submit(run_ngspice, write(mdir, f"va_{hs}.sp", deck_model(params, vdd, hs)))
                  for hs in RANGES}
+        corner = env("SIGNOFF_CORNER")
+        druns = {}
+        if corner == fit.DEFAULT_CORNER:
+            ddir = cdir / "va_default"
+            ddir.mkdir(exist_ok=True)
+            (ddir / ".spiceinit").write_text((mdir / ".spiceinit").read_text())
+            druns = {hs: pool.submit(run_ngspice, write(ddir, f"va_{hs}.sp", deck_model({}, vdd, hs)))
+                     for hs in RANGES}
         mouts = {hs: fut.result() for hs, fut in mruns.items()}
+        douts = {hs: fut.result() for hs, fut in druns.items()}
         xouts = {hs: fut.result() for hs, fut in xruns.items()}
 
     n = len(VCTRL_CMP)
@@ -516,11 +529,26 @@ def main(argv=None) -> int:
                        f"supply {-1e6 * ox[2]:.1f} / {-1e6 * om[2]:.1f} uA")
     err, worst = tz_error(tz_m, tz_x)
     print_info(f"largest TZ error at hs={worst[0]} vctrl={worst[1]:g}")
+    tz_d = {}
+    for hs in douts:
+        parse_ops(douts[hs], "m", n, 3)
+        for k, v in enumerate(VCTRL_CMP):
+            f, (h,) = read_ac(ddir / f"ac_m_{hs}_{k}.txt")
+            tz_d[hs, v] = tz_db(f, h)
+            print_info(f"hs={hs} vctrl={v:<4g} TZ the file's defaults {tz_d[hs, v]:.3f} dBOhm "
+                       f"({tz_d[hs, v] - tz_x[hs, v]:+.3f} dB against the transistors)")
+    if douts:
+        err_d, worst_d = tz_error(tz_d, tz_x)
+        print_info(f"the file's defaults: largest TZ error at hs={worst_d[0]} vctrl={worst_d[1]:g}")
+    else:
+        print_info(f"the file's defaults are the {fit.DEFAULT_CORNER} fit: not compared at {corner}")
     print_info(f"the transistors' 50% delay spreads {delay_spread(d_x.values()):.2f} ns "
                f"({min(d_x.values()):.2f} to {max(d_x.values()):.2f} ns); the model's "
                f"{min(d_m.values()):.2f} to {max(d_m.values()):.2f} ns")
     print_figure("tz_err_db", err)
     print_figure("delay_var_ns", delay_spread(d_m.values()))
+    if douts:
+        print_figure("tz_err_default_db", err_d)
     return 0
 
 

@@ -38,6 +38,7 @@ from scipy.optimize import least_squares
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 from measure_common import MeasureError  # noqa: E402
 
+DEFAULT_CORNER = "tt"     # the corner whose fit model/dahtia.va ships as its defaults
 F_LOW = 1e4          # the gain of a block is read at 10 kHz, where the receiver's TZ is read
 F_DC = 100.0         # ... except the core's: its DC gain, at the sweep's first point (at most this)
 F_CORE_MAX = 60e6    # the core's dynamics are fitted up to here (the chain is 10 dB down)
