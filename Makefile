@@ -13,6 +13,8 @@
 #                   at ss_cold and ff_hot (outside CI, minutes): docs/mismatch300.md (tools/mismatch300.py)
 #   make datasheet  the datasheet's own signoff sim runs (psrr, tzbias, range) under build/datasheet/, then
 #                   docs/datasheet.md and docs/img/ from them and the last whole signoff run (tools/datasheet.py)
+#   make model-defaults  the model bench at tt, then its fitted parameters written into model/dahtia.va
+#                   as the file's defaults (model/fit.py defaults)
 #   make clean      remove build/
 #
 # The leaf netlists are what signoff simulates (signoff/dahtia.toml lists them under
@@ -44,7 +46,7 @@ CELLS    := $(sort $(wildcard cells/*.sch))
 NETLISTS := $(patsubst cells/%.sch,build/%.spice,$(CELLS))
 CONFIGS  := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 
-.PHONY: all test signoff crossings mismatch300 datasheet clean
+.PHONY: all test signoff crossings mismatch300 datasheet model-defaults clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -149,6 +151,14 @@ datasheet: all
 	$(SIGNOFF) sim signoff/dahtia.toml thd -j 2 --corner tt,ss_cold,ff_hot --at hs=0,1 --at vctrl=0.1 --at vpp=0.3 --out build/datasheet/thd_bottom300 </dev/null; \
 	  rc=$$?; [ $$rc -le 1 ] || exit $$rc
 	$(PYTHON) tools/datasheet.py
+
+# The model's defaults: the model bench at tt (exit 1, a missed row such as model_defaults before the
+# write, is not a stop), then the fit it wrote, params.txt, into the source.
+MODEL_DEFAULTS_DIR ?= build/model_defaults
+model-defaults: all
+	$(SIGNOFF) sim signoff/dahtia.toml model --corner tt --out $(MODEL_DEFAULTS_DIR) </dev/null; \
+	  rc=$$?; [ $$rc -le 1 ] || exit $$rc
+	$(PYTHON) model/fit.py defaults $(MODEL_DEFAULTS_DIR)/spec/model/tt/params.txt model/dahtia.va
 
 # The drawn core: one Magic script (the kit's device generators, painted wiring) writes the GDS that
 # signoff/core.toml and signoff/dahtia.toml read, so `make` draws it too. Magic exits 0 even when its

@@ -59,7 +59,8 @@ Prints ``tz_err_db`` (largest |model - transistors| TZ at 10 kHz over VCTRL_CMP 
 and ``delay_var_ns`` (max - min of the model's 50 % delay of the rising step over the same
 settings); at the defaults' corner also ``tz_err_default_db`` (the same TZ error with the file's
 defaults); per setting, as '#' lines, both TZs, both delays, both dark levels and supply
-currents, and the transistors' delay spread. Exits non-zero with a message when a simulation
+currents, and the transistors' delay spread. Writes the fitted parameters to params.txt in
+$SIGNOFF_DIR (fit.write_params), which ``model/fit.py defaults`` writes into the file. Exits non-zero with a message when a simulation
 fails, a run file is missing or garbled, or a fit cannot be made.
 """
 
@@ -494,6 +495,7 @@ def main(argv=None) -> int:
         mruns = {hs: pool.submit(run_ngspice, write(mdir, f"va_{hs}.sp", deck_model(params, vdd, hs)))
                  for hs in RANGES}
         corner = env("SIGNOFF_CORNER")
+        fit.write_params(run_dir / "params.txt", corner, params)
         druns = {}
         if corner == fit.DEFAULT_CORNER:
             ddir = cdir / "va_default"

@@ -25,10 +25,19 @@ cvc (the converter node) and fvf (the output stage)
 
 Every function raises MeasureError on data it cannot fit (too few, non-finite or wrong-signed
 values), so that the bench stops rather than print a figure from a broken run.
+
+The file's defaults are the DEFAULT_CORNER fit: the bench writes its fitted parameters to params.txt
+(write_params), and ``python model/fit.py defaults PARAMS VA`` writes them into the Verilog-A source
+(`make model-defaults` does both).
+
+usage: fit.py defaults PARAMS VA
 """
 
 from __future__ import annotations
 
+import argparse
+import math
+import re
 import sys
 from pathlib import Path
 
@@ -36,7 +45,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
-from measure_common import MeasureError  # noqa: E402
+from measure_common import MeasureError, run_cli  # noqa: E402
 
 DEFAULT_CORNER = "tt"     # the corner whose fit model/dahtia.va ships as its defaults
 F_LOW = 1e4          # the gain of a block is read at 10 kHz, where the receiver's TZ is read
@@ -329,3 +338,115 @@ def receiver_response(p: dict, s, vctrl_pin: float, hs: int, cpd: float = 1e-12,
     i_c = gain * core_response(p, vc2, s) * i_z
     v_c = i_c / (1 / p["rconv"] + p["gz"] + s * (p["cconv"] + p["cz"]))
     return p["gf"] * v_c / (1 + s * cl * z_out_model(p, s))
+
+
+# ---------------------------------------------------------------- the file's defaults
+
+NOT_FITTED = ("vrs", "rs")   # the file's own scales, which no block run sets
+_PARAM = re.compile(r"^(\s*parameter\s+real\s+)(\w+)(\s*=\s*)([^\s;]+)(\s*)(.*)$")
+_VALUE = re.compile(r"^[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?$")
+
+
+def write_params(path: Path, corner: str, params: dict) -> None:
+    """params.txt: a 'corner NAME' line, then 'name = value' (9 digits), one a parameter."""
+    lines = ["# benches/model.py: the parameters of model/dahtia.va fitted from block runs", f"corner {corner}"]
+    lines += [f"{k} = {v:.9g}" for k, v in params.items()]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_params(path: Path) -> tuple[str, dict]:
+    """The corner and the parameters of a params.txt; anything else in it is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: not found")
+    corner, params = None, {}
+    for n, line in enumerate(path.read_text().splitlines(), 1):
+        tok = line.split()
+        if not tok or tok[0].startswith("#"):
+            continue
+        if tok[0] == "corner" and len(tok) == 2 and corner is None:
+            corner = tok[1]
+            continue
+        if len(tok) != 3 or tok[1] != "=" or not re.fullmatch(r"[a-z]\w*", tok[0]) or not _VALUE.match(tok[2]):
+            raise MeasureError(f"{path}:{n}: garbled line {line!r}")
+        if tok[0] in params:
+            raise MeasureError(f"{path}:{n}: {tok[0]} given twice")
+        value = float(tok[2])
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}:{n}: {tok[0]} is not finite")
+        params[tok[0]] = value
+    if corner is None:
+        raise MeasureError(f"{path}: no 'corner' line")
+    return corner, params
+
+
+def va_number(v: float) -> str:
+    """A Verilog-A real of six digits: plain from 0.01 to 1000, else mantissa 1 to 999 with an exponent
+    that is a multiple of 3 (155.7e-6)."""
+    if not math.isfinite(v):
+        raise MeasureError(f"{v} is not a finite number")
+    if v == 0:
+        return "0.0"
+    if 0.01 <= abs(v) < 1000:
+        t = f"{v:.6g}"
+        return t if ("." in t or "e" in t) else t + ".0"
+    e = 3 * math.floor(math.log10(abs(v)) / 3)
+    m = float(f"{v / 10 ** e:.6g}")
+    if abs(m) >= 1000:                                    # 999.9996e-6 rounds up to 1000
+        e, m = e + 3, float(f"{m / 1000:.6g}")
+    t = f"{m:.6g}"
+    return (t if "." in t else t + ".0") + f"e{e}"
+
+
+def write_defaults(va: str, params: dict) -> str:
+    """The Verilog-A source with each fitted parameter's default replaced by its value; the text around
+    each number (its range, its comment) and the columns of 'from' and '//' kept where they fit. The
+    parameters must be exactly the file's own, less NOT_FITTED."""
+    out, seen = [], set()
+    for line in va.splitlines():
+        m = _PARAM.match(line)
+        if not m or m.group(2) in NOT_FITTED:
+            out.append(line)
+            continue
+        head, name, eq, old, gap, rest = m.groups()
+        if name not in params:
+            raise MeasureError(f"the fit gives no value for parameter {name}")
+        if name in seen:
+            raise MeasureError(f"parameter {name} is declared twice in the source")
+        seen.add(name)
+        new = va_number(params[name])
+        new_gap = " " * max(len(old) + len(gap) - len(new), 1) if gap else ""
+        text = head + name + eq + new + new_gap
+        col = line.find("//")
+        if col > 0 and "//" in rest:
+            before, comment = rest.split("//", 1)
+            before = before.rstrip()
+            text += before + " " * max(col - len(text) - len(before), 1) + "//" + comment
+        else:
+            text += rest
+        out.append(text)
+    missing = sorted(set(params) - seen)
+    if missing:
+        raise MeasureError(f"the fit gives parameters that the source does not declare: {', '.join(missing)}")
+    return "\n".join(out) + ("\n" if va.endswith("\n") else "")
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description="write a fit's parameters into the model as its defaults")
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    d = sub.add_parser("defaults", help="params.txt of the model bench at DEFAULT_CORNER into the source")
+    d.add_argument("params", type=Path)
+    d.add_argument("va", type=Path)
+    args = ap.parse_args(argv)
+    corner, params = read_params(args.params)
+    if corner != DEFAULT_CORNER:
+        raise MeasureError(f"{args.params}: a fit at {corner}; the defaults are the {DEFAULT_CORNER} fit")
+    if not args.va.is_file():
+        raise MeasureError(f"{args.va}: not found")
+    args.va.write_text(write_defaults(args.va.read_text(), params))
+    print(f"{args.va}: {len(params)} defaults from {args.params} ({corner})")
+    return 0
+
+
+if __name__ == "__main__":
+    run_cli(main)

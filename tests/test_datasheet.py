@@ -94,7 +94,8 @@ def build_tree(base: Path) -> dict:
               f"# thd\nthd_db = {-32 + OFFSET[c] * 10 - hs}\nout_pp_mv = {134.5 + hs}\n")
         w(run / "spec" / "model" / c / "command.log",
           "error: fitted dynamics unstable at vctrl = 0.47 (a1 0.56)\n" if c == "ss_cold"
-          else f"# model\ntz_err_db = {0.3 - OFFSET[c]}\ndelay_var_ns = 2.5\n")
+          else f"# model\ntz_err_db = {0.3 - OFFSET[c]}\ndelay_var_ns = 2.5\n"
+          + ("tz_err_default_db = 0.45\n" if c == "tt" else ""))
     d = run / "spec" / "noise" / "tt_hs_1_vctrl_1.0"
     w(d / "run.log", "in_pa_rthz = 5.5\nload_noise_share_pct = 12.5\n")
     f = np.logspace(5, 8, 31)
@@ -202,9 +203,10 @@ def test_every_row_least_and_greatest_in_either_order(page):
 
 def test_model_section_says_where_the_bench_failed(page):
     _, text = page
-    assert "| tt | 0.3 | 2.5 | ran |" in text
-    assert "| ss_cold | none | none | **failed**: `error: fitted dynamics unstable at vctrl = 0.47 (a1 0.56)` |" in text
-    assert "| ff_hot | 1.1 | 2.5 | ran |" in text
+    assert "| tt | 0.3 | 0.45 | 2.5 | ran |" in text
+    assert ("| ss_cold | none | none | none | **failed**: `error: fitted dynamics unstable at vctrl = 0.47 (a1 0.56)` |"
+            in text)
+    assert "| ff_hot | 1.1 | not run (the defaults are the tt fit) | 2.5 | ran |" in text
 
 
 def test_linearity_top_bottoms_and_record(page):
@@ -267,6 +269,8 @@ def test_page_names_its_runs_and_netlists(page):
     (lambda t: (t["run"] / "spec" / "step" / "ff_hot_hs_0_vctrl_0.1" / "step_out.txt").unlink(), "not found"),
     (lambda t: shutil.rmtree(t["sims"] / "range_hot" / "spec" / "range" / "ff_hot_temp_85.0_vdd_1.62"), "0 runs at ff_hot"),
     (lambda t: (t["run"] / "spec" / "model" / "tt" / "command.log").unlink(), "no model bench log"),
+    (lambda t: w(t["run"] / "spec" / "model" / "tt" / "command.log", "tz_err_db = 0.3\ndelay_var_ns = 2.5\n"),
+     "no tz_err_default_db at tt"),
     (lambda t: (t["docs"] / "crossings.md").unlink(), "make crossings"),
     (lambda t: (t["img"] / "core_layout.png").unlink(), "make layout-png"),
     (lambda t: shutil.rmtree(t["sims"] / "settings"), "no run at"),

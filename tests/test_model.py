@@ -314,3 +314,114 @@ def test_model_runs_the_equations_that_the_fitter_fits(tmp_path):
         st = mb.step_from_samples(wd.column(0), wd.column(1), t0=mb.T0, edge=mb.EDGE)
         assert st.step == pytest.approx(0.1, rel=0.03)
         assert 5 < st.delay50_ns < 60
+
+
+# ---------------------------------------------------------------- the file's defaults
+
+VA = ROOT / "model" / "dahtia.va"
+
+
+def va_defaults(text: str) -> dict:
+    """name -> default of every 'parameter real' line of a Verilog-A source."""
+    out = {}
+    for line in text.splitlines():
+        m = fit._PARAM.match(line)
+        if m:
+            out[m.group(2)] = float(m.group(4))
+    return out
+
+
+def test_va_number_keeps_six_digits_and_the_sign():
+    for v, want in ((175.178e-6, "175.178e-6"), (1.35275e6, "1.35275e6"), (-8.53602e-6, "-8.53602e-6"),
+                    (0.986521, "0.986521"), (-0.469616, "-0.469616"), (194.0, "194.0"), (10e-6, "10.0e-6"),
+                    (999.99996e-6, "1.0e-3"), (0.0, "0.0")):
+        assert fit.va_number(v) == want
+        assert float(fit.va_number(v)) == pytest.approx(v, rel=5e-6)
+    with pytest.raises(MeasureError):
+        fit.va_number(float("nan"))
+
+
+def test_params_file_round_trip_and_refusals(tmp_path):
+    p = model_params()
+    path = tmp_path / "params.txt"
+    fit.write_params(path, "tt", p)
+    corner, q = fit.read_params(path)
+    assert corner == "tt" and q == pytest.approx(p, rel=1e-8) and list(q) == list(p)
+    good = path.read_text()
+    for bad in (good.replace("corner tt\n", ""),                        # no corner
+                good.replace("gk = ", "gk = x"),                        # not a number
+                good.replace("gk = ", "gk "),                           # no '='
+                good + "gk = 1.0\n",                                    # twice
+                good.replace("gk = 0.95", "gk = nan")):
+        path.write_text(bad)
+        with pytest.raises(MeasureError):
+            fit.read_params(path)
+    with pytest.raises(MeasureError):
+        fit.read_params(tmp_path / "absent.txt")
+
+
+def test_write_defaults_sets_each_value_and_keeps_the_rest():
+    src = VA.read_text()
+    p = {k: 1.5 * v for k, v in model_params().items()}                 # unequal to every shipped value
+    p["vfo"] = -0.25
+    out = fit.write_defaults(src, p)
+    got = va_defaults(out)
+    for k, v in p.items():
+        assert got[k] == pytest.approx(v, rel=5e-6), k
+    for k in fit.NOT_FITTED:
+        assert got[k] == va_defaults(src)[k]
+    old, new = src.splitlines(), out.splitlines()
+    assert len(old) == len(new)
+    for a, b in zip(old, new):
+        if fit._PARAM.match(a):
+            assert a.split("//", 1)[1] == b.split("//", 1)[1]           # the comment kept
+            assert a.index("//") == b.index("//")                       # at its column
+        else:
+            assert a == b
+    assert fit.write_defaults(out, model_params()) != out
+    with pytest.raises(MeasureError):
+        fit.write_defaults(src, {k: v for k, v in p.items() if k != "gk"})     # one missing
+    with pytest.raises(MeasureError):
+        fit.write_defaults(src, {**p, "gq": 1.0})                              # one the file lacks
+    with pytest.raises(MeasureError):
+        fit.write_defaults(src + "    parameter real gk = 1.0;\n", p)          # declared twice
+
+
+def test_the_defaults_command_refuses_another_corner(tmp_path):
+    va = tmp_path / "dahtia.va"
+    va.write_text(VA.read_text())
+    fit.write_params(tmp_path / "params.txt", "ss_cold", model_params())
+    with pytest.raises(MeasureError):
+        fit.main(["defaults", str(tmp_path / "params.txt"), str(va)])
+    assert va.read_text() == VA.read_text()
+    fit.write_params(tmp_path / "params.txt", fit.DEFAULT_CORNER, model_params())
+    assert fit.main(["defaults", str(tmp_path / "params.txt"), str(va)]) == 0
+    assert va_defaults(va.read_text())["gk"] == pytest.approx(LAW["gk"])
+
+
+def test_written_defaults_run_as_the_model_line_does(tmp_path):
+    """The source with written defaults and nothing on its .model line gives the TZ that the shipped
+    source gives with the same parameters on the line."""
+    openvaf = shutil.which("openvaf")
+    assert openvaf, "openvaf is not on PATH"
+    p = {**model_params(), "gf": 0.6}                                   # 3 dB or more from any shipped gf
+    assert abs(20 * np.log10(va_defaults(VA.read_text())["gf"] / p["gf"])) > 3
+    va = tmp_path / "dahtia.va"
+    va.write_text(fit.write_defaults(VA.read_text(), p))
+    tz = {}
+    for tag, src, params in (("line", VA, p), ("defaults", va, {})):
+        d = tmp_path / tag
+        d.mkdir()
+        osdi = d / "dahtia.osdi"
+        res = subprocess.run([openvaf, str(src), "-o", str(osdi)], capture_output=True, text=True, timeout=120)
+        assert res.returncode == 0 and osdi.is_file(), res.stdout + res.stderr
+        (d / ".spiceinit").write_text("\n".join(mb.SPICEINIT + [f"osdi {osdi}"]) + "\n")
+        deck = d / "va.sp"
+        deck.write_text(mb.deck_model(params, 1.8, 1))
+        mb.run_ngspice(deck)
+        tz[tag] = []
+        for k in range(len(mb.VCTRL_CMP)):
+            f, (h,) = mb.read_ac(d / f"ac_m_1_{k}.txt")
+            tz[tag].append(mb.tz_db(f, h))
+    assert tz["defaults"] == pytest.approx(tz["line"], abs=1e-3)
+    assert max(tz["line"]) - min(tz["line"]) > 10                      # the sweep moved the gain

@@ -35,6 +35,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 from measure_common import MeasureError, git_commit_label, read_wrdata  # noqa: E402
 import step as step_measure  # noqa: E402
+sys.path.insert(0, str(ROOT / "model"))
+from fit import DEFAULT_CORNER as MODEL_DEFAULT_CORNER  # noqa: E402  (the corner whose fit the file ships)
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 CORNER_WORDS = {"tt": "tt, 1.8 V, 27 C", "ss_cold": "ss, 1.62 V, 0 C, high R and C",
@@ -283,7 +285,8 @@ def noise_figures(run: Tree) -> dict:
 
 
 def model_lines(run: Tree, corners) -> list[str]:
-    """The model bench's two figures at each corner, or what its log says when it printed none."""
+    """The model bench's figures at each corner (the file's defaults at MODEL_DEFAULT_CORNER only, where a
+    bench that ran must have printed them), or what its log says when it printed none."""
     out = []
     for c in corners:
         log = run.run("model", c) / "command.log"
@@ -291,11 +294,17 @@ def model_lines(run: Tree, corners) -> list[str]:
             raise DatasheetError(f"no model bench log {log}: run `{run.label}` first")
         vals = figure_lists(log)
         if "tz_err_db" in vals and "delay_var_ns" in vals:
-            out.append(f"| {c} | {max(vals['tz_err_db']):.3g} | {max(vals['delay_var_ns']):.3g} | ran |")
+            if c == MODEL_DEFAULT_CORNER:
+                if "tz_err_default_db" not in vals:
+                    raise DatasheetError(f"{log}: no tz_err_default_db at {c}, whose fit the file's defaults are")
+                dflt = f"{max(vals['tz_err_default_db']):.3g}"
+            else:
+                dflt = f"not run (the defaults are the {MODEL_DEFAULT_CORNER} fit)"
+            out.append(f"| {c} | {max(vals['tz_err_db']):.3g} | {dflt} | {max(vals['delay_var_ns']):.3g} | ran |")
         else:
             errs = [ln.strip() for ln in log.read_text().splitlines() if ln.strip()]
             last = errs[-1] if errs else "an empty log"
-            out.append(f"| {c} | none | none | **failed**: `{last.replace('|', '/')}` |")
+            out.append(f"| {c} | none | none | none | **failed**: `{last.replace('|', '/')}` |")
     return out
 
 
@@ -892,9 +901,14 @@ def make_page(run: Tree, sims: dict[str, Tree], docs: Path, img: Path, corners: 
 
     L += ["## The model's agreement", "",
           "The model bench (benches/model.py, model/dahtia.va) of [W]: tz_err_db, the largest |model - transistors| "
-          "transimpedance across the control sweep in both ranges (dB), and delay_var_ns, the spread of the model's "
-          "50% step delay over the settings (ns). Figures from the model, against transistors.", "",
-          "| corner | tz_err_db | delay_var_ns | bench |", "|---|---|---|---|"] + model_lines(run, corners) + [""]
+          "transimpedance across the control sweep in both ranges (dB), with the parameters that the bench fits "
+          "from that corner's block runs (row model); tz_err_default_db, the same with the file's own default "
+          f"parameters, the {MODEL_DEFAULT_CORNER} fit that `make model-defaults` writes into it (row model_defaults, "
+          f"run at {MODEL_DEFAULT_CORNER} only); and delay_var_ns, the spread of the model's 50% step delay over the "
+          "settings (ns). At the other corners the model's parameters come from benches/model.py's block runs at "
+          "that corner. Figures from the model, against transistors.", "",
+          "| corner | tz_err_db, fitted | tz_err_default_db, the file's defaults | delay_var_ns | bench |",
+          "|---|---|---|---|---|"] + model_lines(run, corners) + [""]
 
     L += ["## Records outside the sign-off", "",
           f"[docs/mismatch300.md](mismatch300.md), a record beside the mismatch rows, made by {m300[0]}.",

@@ -180,7 +180,9 @@ whole run.
   docs/mismatch300.md): the 300-sample mismatch record.
 - `model/dahtia.va`: the Verilog-A model (OpenVAF), block by block; `benches/model.py` runs single leaves at
   each corner, `model/fit.py` fits each block's parameters to its own runs, and the model is compared with
-  the whole receiver on transistors (TZ at 10 kHz and the step delay, at settings no block run used).
+  the whole receiver on transistors (TZ at 10 kHz and the step delay, at settings no block run used). The
+  file's defaults are the tt fit, written into it by `make model-defaults` (the model bench at tt, then
+  `model/fit.py defaults`).
 - `scripts/`: the measurement code in Python (THD, step overshoot and delay, loop gain by Tian's method),
   tested in `tests/`.
 - `signoff/dahtia.toml` (benches, cells, the project's own rows), `signoff/core.toml` (the drawn core),

@@ -467,3 +467,15 @@ after item 43 (core extracted).
    34.5 dB and 86.9 deg. A servo alive at every corner needs the input conveyor's X standing current apart
    from the core's dark current (a fixed standing current in X, removed at Z by a matched sink), so that a
    low IB does not slow the input; not built.
+
+## The model file's defaults
+
+47. **The shipped model/dahtia.va read 1.09 dB low at tt** (row model_defaults, limit 1 dB;
+   `signoff sim signoff/dahtia.toml model --corner tt`, schematic leaves, core extracted): -0.84 to -1.10 dB
+   over the fourteen compared settings, worst at hs=1, vctrl = 0.1, while the fitted parameters read 0.031 dB.
+   Cause: the defaults were typed in at the first fit and never simulated again; the model bench passes every
+   fitted parameter on the .model line, so the model row could not see them go stale (gf 0.855 against
+   0.987 at tt after the output stage's change, r1 and kib1 after the follower's). Fix: the bench writes its
+   fit to params.txt and `make model-defaults` (model/fit.py defaults) writes the tt fit into the file; the
+   same run then reads 0.031 dB with the defaults, and the row model_defaults runs them at tt in every
+   sign-off.

@@ -51,3 +51,4 @@ docs/failures.md items 41 to 46.
 | S8 | the power bench read before the servo settled (25 to 30 us; settled +3.9 uW) | benches/power.sp averages over 80 to 100 us | power (whole run) | gone: 362.6 uW at tt |
 | S9 | the photodiode bias at the hs=0 bottom with 200 uA and no mismatch: -73.0 mV at ss_cold, -132.7 mV at sf/1.62 V/0 C/low R | the X units at 16.8/0.7 (17) | pd_bias_all at ss_cold; no run at sf/low R/0 C | gone at ss_cold (17); open at sf/1.62 V/0 C/low R (signoff/pending, review_servo) |
 | S10 | IB is 4.52 x I(Mnd), not 4 (the diode and the sinks at different VDS) | - | - | noted: the loop closes through MRss, so the ratio does not set the dark point |
+| M1 | the shipped model file's defaults were never simulated: 1.09 dB low at tt | defaults written from the tt fit (`make model-defaults`) | row model_defaults (benches/model.py, tt) | gone: 0.031 dB at tt (signoff sim, model bench) |
