@@ -71,7 +71,7 @@ the servo need not park, and then DC cancellation for the full-scale states.
 
 ## Results
 
-From `signoff run signoff/dahtia.toml` on ea665b9's circuit (the project's sign-off, every row;
+From `signoff run signoff/dahtia.toml` on 38088da, whose circuit is ea665b9's (the project's sign-off, every row;
 corners tt, ss_cold = ss/1.62 V/0 C/high R and C, ff_hot = ff/1.98 V/85 C/low R and C). The **core is
 extracted** from its layout (layout/core.tcl, Magic, capacitance only); the other nine leaves are
 **schematics** with estimated wire loads (signoff's table words every row "on the schematic" while any leaf
@@ -101,7 +101,7 @@ signoff/pending.
 | loop_alive (own row: DC loop gain of every loop) | >= 20 dB | -72.3 dB (the servo, parked); -13.5 dB (the core's follower at full scale) | ff_hot | **not met** (out_of_reach for the follower) |
 | delay_spread_tr (own row: transistors' 50% delay over all settings, each direction) | <= 4 ns | 3.99 ns (tt 2.97, ss_cold 2.46) | ff_hot | met, thin |
 | headroom (own row: VDS - VDSAT of every named source and cascode) / m7_triode | >= 50 / >= 0 mV | 66 / 55 mV | ss_cold / tt | met |
-| model (Verilog-A, parameters from block runs, against the transistors' TZ) | <= 1 dB | 0.031 dB | tt | met |
+| model (Verilog-A against the transistors' TZ, parameters fitted from block runs at each corner) / model_defaults (own row: the file's own defaults, the tt fit) | <= 1 / <= 1 dB | 0.031 / 0.031 dB | tt / tt | met |
 | delay_spread (the model's 50% delay spread; stretch) | <= 4 ns | 3.25 ns (tt 2.60, ss_cold 2.14) | ff_hot | met |
 
 Faults: 4 of 4 planted faults caught (m7_width_slip and mpz_width_slip by tz_hs_top, cci2_bias_slip by the
@@ -110,11 +110,14 @@ model row, miller_cap_slip by overshoot).
 The model (model/dahtia.va) takes its parameters from block runs at each corner (benches/model.py, the
 servo's dark current from a block run of its own) and is held against the whole receiver on transistors at
 settings that no block run used; its 50% delay is printed beside the transistors' at each setting in the
-model bench's log. Supply rejection, the linear input range, TZ against IBIAS and the noise spectrum are in
+model bench's log. The file's defaults are the tt fit, written into it by `make model-defaults`: at tt the
+file with its own defaults reads 0.031 dB (row model_defaults) beside 0.031 dB with the fitted parameters
+(row model); at ss_cold and ff_hot the model's parameters come from benches/model.py's block runs at that
+corner, not from the defaults. Supply rejection, the linear input range, TZ against IBIAS and the noise spectrum are in
 docs/datasheet.md; no row holds supply rejection, and ripple at 10 MHz reaches OUT above 0 dB at the top
 setting (docs/failures.md, item 33).
 
-The drawn core on its own (`signoff run signoff/core.toml`, kind analog; same run): SIGNOFF PASS, zero DRC
+The drawn core on its own (`signoff run signoff/core.toml`, kind analog, on ea665b9): SIGNOFF PASS, zero DRC
 errors (KLayout deck and Magic), an LVS match, core_match -0.73 to +0.64 dB over 40 samples at ss_cold (limit
 +-1.5 dB) on the extracted core, and the planted layout fault (an M7 finger left open) caught by LVS. Layout:
 `docs/img/core_layout.png` (`make layout-png`, from the GDS of this circuit), 4884 um2.

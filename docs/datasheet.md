@@ -10,7 +10,7 @@ Variable-transimpedance photoreceiver front end, SKY130 (sky130A, 1.8 V devices)
 | [range_hot] | `signoff sim signoff/dahtia.toml range -j 2 --corner ss_cold,ff_hot --at vdd=1.62 --at temp=85 --out build/datasheet/range_hot` | transistors: the core extracted from its layout (capacitance only) with the other 9 leaves (bias, cci1, cci2, cci2r, ctrl, cvc, dkp, fvf, range_drv) as schematics |
 | [thd_bottom300] | `signoff sim signoff/dahtia.toml thd -j 2 --corner tt,ss_cold,ff_hot --at hs=0,1 --at vctrl=0.1 --at vpp=0.3 --out build/datasheet/thd_bottom300` | transistors: the core extracted from its layout (capacitance only) with the other 9 leaves (bias, cci1, cci2, cci2r, ctrl, cvc, dkp, fvf, range_drv) as schematics |
 
-Commit ea665b9 with uncommitted changes (the work tree when this page was made). Corners: tt = tt, 1.8 V, 27 C; ss_cold = ss, 1.62 V, 0 C, high R and C; ff_hot = ff, 1.98 V, 85 C, low R and C.
+Commit 38088da with uncommitted changes (the work tree when this page was made). Corners: tt = tt, 1.8 V, 27 C; ss_cold = ss, 1.62 V, 0 C, high R and C; ff_hot = ff, 1.98 V, 85 C, low R and C.
 
 Nothing on this page comes from the Verilog-A model except the model's agreement (its own section).
 
@@ -258,16 +258,17 @@ benches/tzbias.sp: the ac bench with IBIAS at 9, 10 and 11 uA. By the law TZ mov
 | step_reach | 90.44 | ff_hot hs=0 vctrl=0.1 | 100.4 | ff_hot hs=1 vctrl=1.0 | mV |
 | thd_bottom | -32.34 | tt hs=0 vctrl=0.1 vpp=0.15 | -28.31 | ff_hot hs=1 vctrl=0.1 vpp=0.15 | dB |
 | pd_bias_all | 0.5288 | ss_cold hs=1 vctrl=1.0 sample 1 | 44.36 | ss_cold hs=0 vctrl=0.1 sample 34 | mV |
+| model_defaults | 0.03142 | tt | 0.03142 | tt | dB |
 
 ## The model's agreement
 
-The model bench (benches/model.py, model/dahtia.va) of [W]: tz_err_db, the largest |model - transistors| transimpedance across the control sweep in both ranges (dB), and delay_var_ns, the spread of the model's 50% step delay over the settings (ns). Figures from the model, against transistors.
+The model bench (benches/model.py, model/dahtia.va) of [W]: tz_err_db, the largest |model - transistors| transimpedance across the control sweep in both ranges (dB), with the parameters that the bench fits from that corner's block runs (row model); tz_err_default_db, the same with the file's own default parameters, the tt fit that `make model-defaults` writes into it (row model_defaults, run at tt only); and delay_var_ns, the spread of the model's 50% step delay over the settings (ns). At the other corners the model's parameters come from benches/model.py's block runs at that corner. Figures from the model, against transistors.
 
-| corner | tz_err_db | delay_var_ns | bench |
-|---|---|---|---|
-| tt | 0.0314 | 2.6 | ran |
-| ss_cold | 0.0278 | 2.14 | ran |
-| ff_hot | 0.0185 | 3.25 | ran |
+| corner | tz_err_db, fitted | tz_err_default_db, the file's defaults | delay_var_ns | bench |
+|---|---|---|---|---|
+| tt | 0.0314 | 0.0314 | 2.6 | ran |
+| ss_cold | 0.0278 | not run (the defaults are the tt fit) | 2.14 | ran |
+| ff_hot | 0.0185 | not run (the defaults are the tt fit) | 3.25 | ran |
 
 ## Records outside the sign-off
 
