@@ -201,6 +201,27 @@ def test_every_row_least_and_greatest_in_either_order(page):
     assert "| bw_ratio | 1.1 | ff_hot hs=1 | 1.17 | ss_cold hs=1 |  |" in text
 
 
+def test_overlap_rows_carry_the_small_signal_figure(page):
+    _, text = page
+    # fixture at tt: TZ(hs=1, 0.1) = 76.09 and TZ(hs=0, 1.0) = 82.0 dBOhm, so 80 lies 2.00 dB inside
+    note = "(from 100 mV steps read 0.5 us after the edge; the small-signal TZ table gives 2.00 dB at tt)"
+    assert f"| function_tt | 2.643 {note} | tt | 2.643 | tt | dB |" in text
+    assert f"| function | 2.643 {note} | tt | 3.007 | ss_cold | dB |" in text
+    assert text.count(note) == 2
+
+
+def test_small_signal_overlap_takes_the_nearer_end_of_either_range():
+    assert ds.small_signal_overlap({("tt", 1, 0.1): 78.05, ("tt", 0, 1.0): 83.76}, "tt") == pytest.approx(1.95)
+    assert ds.small_signal_overlap({("tt", 1, 0.1): 77.0, ("tt", 0, 1.0): 81.0}, "tt") == pytest.approx(1.0)
+    assert ds.small_signal_overlap({("tt", 1, 0.1): 81.0, ("tt", 0, 1.0): 83.0}, "tt") == pytest.approx(-1.0)
+
+
+def test_power_says_no_photocurrent(page):
+    _, text = page
+    assert ("Power with no photocurrent; the supply also delivers the photocurrent and its copies, so power rises "
+            "with light.") in text
+
+
 def test_model_section_says_where_the_bench_failed(page):
     _, text = page
     assert "| tt | 0.3 | 0.45 | 2.5 | ran |" in text

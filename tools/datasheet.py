@@ -59,6 +59,7 @@ SIM_COMMANDS = {
                      "--at vpp=0.3 --out build/datasheet/thd_bottom300",
 }
 SOURCES = ["cells", "netlist", "benches", "layout", "scripts", "model", "signoff/dahtia.toml", "signoff/dahtia.limits.toml"]
+OVERLAP_ROWS = ("function_tt", "function")   # func.overlap_80_db, from the func bench's transient steps
 RANGE_KEYS = {(1, 1.0): "hs1_vctrl1p0", (1, 0.1): "hs1_vctrl0p1", (0, 1.0): "hs0_vctrl1p0", (0, 0.1): "hs0_vctrl0p1"}
 PSRR_F = [("100k", "100 kHz"), ("1m", "1 MHz"), ("10m", "10 MHz")]
 # thd bench settings (signoff/dahtia.toml; tests/test_datasheet.py holds them alike)
@@ -124,6 +125,12 @@ def _value(r: dict[str, str]) -> float:
         return float(r["value"])
     except (TypeError, ValueError):
         raise DatasheetError(f"values.csv: row {r['row']} at {r['where']}: value {r['value']!r} is not a number") from None
+
+
+def small_signal_overlap(tz: dict, corner: str) -> float:
+    """How far 80 dBOhm lies inside both ranges by the ac bench's small-signal TZ (the func bench's
+    definition, on the ac table): min(80 - TZ(hs=1, vctrl=0.1), TZ(hs=0, vctrl=1.0) - 80), dB."""
+    return min(80 - tz[(corner, 1, 0.1)], tz[(corner, 0, 1.0)] - 80)
 
 
 def worst(table, row: str, pick) -> tuple[float, str, str]:
@@ -876,7 +883,8 @@ def make_page(run: Tree, sims: dict[str, Tree], docs: Path, img: Path, corners: 
     L += [""]
 
     L += ["## Power", "", f"[W] power bench (benches/power.sp, a transient after a supply ramp; every bench source "
-          f"that delivers power), {short}.", "", "| corner | range | VCTRL (V) | power (uW) |", "|---|---|---|---|"]
+          f"that delivers power), {short}. Power with no photocurrent; the supply also delivers the photocurrent "
+          "and its copies, so power rises with light.", "", "| corner | range | VCTRL (V) | power (uW) |", "|---|---|---|---|"]
     for c in [c for c in corners if c == "tt"]:          # the power row holds at tt only
         for hs, v in EXTREMES:
             d = run.run("power", c, hs=hs, vctrl=v)
@@ -896,7 +904,12 @@ def make_page(run: Tree, sims: dict[str, Tree], docs: Path, img: Path, corners: 
         lo, wlo, _ = worst(table, name, min)
         hi, whi, _ = worst(table, name, max)
         unit = next(r["unit"] for r in table if r["row"] == name)
-        L.append(f"| {name} | {lo:.4g} | {wlo} | {hi:.4g} | {whi} | {unit} |")
+        cells = [f"{lo:.4g}", f"{hi:.4g}"]
+        if name in OVERLAP_ROWS and "tt" in (wlo, whi):           # the note after the first tt figure
+            k = (wlo, whi).index("tt")
+            cells[k] += (" (from 100 mV steps read 0.5 us after the edge; the small-signal TZ table gives "
+                         f"{small_signal_overlap(ac['tz_dbohm'], 'tt'):.2f} dB at tt)")
+        L.append(f"| {name} | {cells[0]} | {wlo} | {cells[1]} | {whi} | {unit} |")
     L += [""]
 
     L += ["## The model's agreement", "",

@@ -80,7 +80,7 @@ signoff/pending.
 
 | row | limit | figure | where | state |
 |---|---|---|---|---|
-| function_tt / function (overlap of 80 dBOhm inside both ranges) | >= 0 dB | 2.64 / 2.64 dB | tt / tt | met |
+| function_tt / function (overlap of 80 dBOhm inside both ranges) | >= 0 dB | 2.64 / 2.64 dB (from 100 mV steps read 0.5 us after the edge; the small-signal TZ table gives 1.95 dB at tt) | tt / tt | met |
 | tz_hs_top | >= 94 dBOhm | 97.5 dBOhm (97.7 at tt) | ss_cold | met |
 | tz_hc_bottom | <= 66 dBOhm | 64.1 dBOhm | ff_hot | met |
 | bandwidth | >= 5 MHz | 11.8 MHz (up to 26.4) | ff_hot, hs=1, vctrl=1.0 | met |
@@ -96,7 +96,7 @@ signoff/pending.
 | d7_offset (own row: sigma of D7 - VC2) | <= 1 mV | 0.83 mV | ss_cold | met |
 | thd, 300 mVpp at 1 MHz, top | <= -34 dB | -42.1 dB | ss_cold | met |
 | thd_bottom (own row: 150 mVpp at the range bottoms) | <= -34 dB | -28.3 dB (tt -32.0, ss_cold -30.5) | ff_hot, hs=1 | **not met** |
-| power | <= 400 uW | 362.6 uW | tt, hs=1, vctrl=1.0 | met |
+| power | <= 400 uW | 362.6 uW (with no photocurrent; the supply also delivers the photocurrent and its copies, so power rises with light) | tt, hs=1, vctrl=1.0 | met |
 | stability (phase margin, dark, step and full-scale current; every slow loop too) | >= 60 deg | 62.8 deg | tt, hs=0, vctrl=1.0 | met |
 | loop_alive (own row: DC loop gain of every loop) | >= 20 dB | -72.3 dB (the servo, parked); -13.5 dB (the core's follower at full scale) | ff_hot | **not met** (out_of_reach for the follower) |
 | delay_spread_tr (own row: transistors' 50% delay over all settings, each direction) | <= 4 ns | 3.99 ns (tt 2.97, ss_cold 2.46) | ff_hot | met, thin |

@@ -10,7 +10,7 @@ Variable-transimpedance photoreceiver front end, SKY130 (sky130A, 1.8 V devices)
 | [range_hot] | `signoff sim signoff/dahtia.toml range -j 2 --corner ss_cold,ff_hot --at vdd=1.62 --at temp=85 --out build/datasheet/range_hot` | transistors: the core extracted from its layout (capacitance only) with the other 9 leaves (bias, cci1, cci2, cci2r, ctrl, cvc, dkp, fvf, range_drv) as schematics |
 | [thd_bottom300] | `signoff sim signoff/dahtia.toml thd -j 2 --corner tt,ss_cold,ff_hot --at hs=0,1 --at vctrl=0.1 --at vpp=0.3 --out build/datasheet/thd_bottom300` | transistors: the core extracted from its layout (capacitance only) with the other 9 leaves (bias, cci1, cci2, cci2r, ctrl, cvc, dkp, fvf, range_drv) as schematics |
 
-Commit 38088da with uncommitted changes (the work tree when this page was made). Corners: tt = tt, 1.8 V, 27 C; ss_cold = ss, 1.62 V, 0 C, high R and C; ff_hot = ff, 1.98 V, 85 C, low R and C.
+Commit 3095a0d with uncommitted changes (the work tree when this page was made). Corners: tt = tt, 1.8 V, 27 C; ss_cold = ss, 1.62 V, 0 C, high R and C; ff_hot = ff, 1.98 V, 85 C, low R and C.
 
 Nothing on this page comes from the Verilog-A model except the model's agreement (its own section).
 
@@ -216,7 +216,7 @@ benches/tzbias.sp: the ac bench with IBIAS at 9, 10 and 11 uA. By the law TZ mov
 
 ## Power
 
-[W] power bench (benches/power.sp, a transient after a supply ramp; every bench source that delivers power), transistors, core extracted, other leaves schematic.
+[W] power bench (benches/power.sp, a transient after a supply ramp; every bench source that delivers power), transistors, core extracted, other leaves schematic. Power with no photocurrent; the supply also delivers the photocurrent and its copies, so power rises with light.
 
 | corner | range | VCTRL (V) | power (uW) |
 |---|---|---|---|
@@ -231,8 +231,8 @@ benches/tzbias.sp: the ac bench with IBIAS at 9, 10 and 11 uA. By the law TZ mov
 
 | row | least | where | greatest | where | unit |
 |---|---|---|---|---|---|
-| function_tt | 2.643 | tt | 2.643 | tt | dB |
-| function | 2.643 | tt | 3.007 | ss_cold | dB |
+| function_tt | 2.643 (from 100 mV steps read 0.5 us after the edge; the small-signal TZ table gives 1.95 dB at tt) | tt | 2.643 | tt | dB |
+| function | 2.643 (from 100 mV steps read 0.5 us after the edge; the small-signal TZ table gives 1.95 dB at tt) | tt | 3.007 | ss_cold | dB |
 | tz_hs_top | 97.53 | ss_cold hs=1 vctrl=1.0 | 97.78 | ff_hot hs=1 vctrl=1.0 | dBOhm |
 | tz_hc_bottom | 63.68 | ss_cold hs=0 vctrl=0.1 | 64.11 | ff_hot hs=0 vctrl=0.1 | dBOhm |
 | bandwidth | 11.82 | ff_hot hs=1 vctrl=1.0 | 26.37 | ss_cold hs=0 vctrl=0.1 | MHz |
