@@ -110,12 +110,11 @@ model row, miller_cap_slip by overshoot).
 The model (model/dahtia.va) takes its parameters from block runs at each corner (benches/model.py, the
 servo's dark current from a block run of its own) and is held against the whole receiver on transistors at
 settings that no block run used; its 50% delay is printed beside the transistors' at each setting in the
-model bench's log. The file's defaults are the tt fit, written into it by `make model-defaults`: at tt the
-file with its own defaults reads 0.031 dB (row model_defaults) beside 0.031 dB with the fitted parameters
-(row model); at ss_cold and ff_hot the model's parameters come from benches/model.py's block runs at that
-corner, not from the defaults. Supply rejection, the linear input range, TZ against IBIAS and the noise spectrum are in
-docs/datasheet.md; no row holds supply rejection, and ripple at 10 MHz reaches OUT above 0 dB at the top
-setting (docs/failures.md, item 33).
+model bench's log. The file's defaults are the tt fit, written into it by `make model-defaults`; the row
+model_defaults holds the file as shipped at tt, and at ss_cold and ff_hot the model's parameters come from
+benches/model.py's block runs at that corner, not from the defaults. Supply rejection, the linear input
+range, TZ against IBIAS and the noise spectrum are in docs/datasheet.md; no row holds supply rejection, and
+ripple at 10 MHz reaches OUT above 0 dB at the top setting (docs/failures.md, item 33).
 
 The drawn core on its own (`signoff run signoff/core.toml`, kind analog, on ea665b9): SIGNOFF PASS, zero DRC
 errors (KLayout deck and Magic), an LVS match, core_match -0.73 to +0.64 dB over 40 samples at ss_cold (limit
@@ -183,9 +182,8 @@ whole run.
   docs/mismatch300.md): the 300-sample mismatch record.
 - `model/dahtia.va`: the Verilog-A model (OpenVAF), block by block; `benches/model.py` runs single leaves at
   each corner, `model/fit.py` fits each block's parameters to its own runs, and the model is compared with
-  the whole receiver on transistors (TZ at 10 kHz and the step delay, at settings no block run used). The
-  file's defaults are the tt fit, written into it by `make model-defaults` (the model bench at tt, then
-  `model/fit.py defaults`).
+  the whole receiver on transistors (TZ at 10 kHz and the step delay, at settings no block run used).
+  `make model-defaults` writes its defaults (the model bench at tt, then `model/fit.py defaults`).
 - `scripts/`: the measurement code in Python (THD, step overshoot and delay, loop gain by Tian's method),
   tested in `tests/`.
 - `signoff/dahtia.toml` (benches, cells, the project's own rows), `signoff/core.toml` (the drawn core),
