@@ -60,8 +60,9 @@ and ``delay_var_ns`` (max - min of the model's 50 % delay of the rising step ove
 settings); at the defaults' corner also ``tz_err_default_db`` (the same TZ error with the file's
 defaults); per setting, as '#' lines, both TZs, both delays, both dark levels and supply
 currents, and the transistors' delay spread. Writes the fitted parameters to params.txt in
-$SIGNOFF_DIR (fit.write_params), which ``model/fit.py defaults`` writes into the file. Exits non-zero with a message when a simulation
-fails, a run file is missing or garbled, or a fit cannot be made.
+$SIGNOFF_DIR (fit.write_params), which ``model/fit.py defaults`` writes into the file. Exits
+non-zero with a message when a simulation fails, a run file is missing or garbled, or a fit
+cannot be made.
 """
 
 from __future__ import annotations

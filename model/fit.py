@@ -45,7 +45,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
-from measure_common import MeasureError, run_cli  # noqa: E402
+from measure_common import _NUMBER, MeasureError, run_cli  # noqa: E402
 
 DEFAULT_CORNER = "tt"     # the corner whose fit model/dahtia.va ships as its defaults
 F_LOW = 1e4          # the gain of a block is read at 10 kHz, where the receiver's TZ is read
@@ -344,7 +344,6 @@ def receiver_response(p: dict, s, vctrl_pin: float, hs: int, cpd: float = 1e-12,
 
 NOT_FITTED = ("vrs", "rs")   # the file's own scales, which no block run sets
 _PARAM = re.compile(r"^(\s*parameter\s+real\s+)(\w+)(\s*=\s*)([^\s;]+)(\s*)(.*)$")
-_VALUE = re.compile(r"^[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?$")
 
 
 def write_params(path: Path, corner: str, params: dict) -> None:
@@ -367,7 +366,7 @@ def read_params(path: Path) -> tuple[str, dict]:
         if tok[0] == "corner" and len(tok) == 2 and corner is None:
             corner = tok[1]
             continue
-        if len(tok) != 3 or tok[1] != "=" or not re.fullmatch(r"[a-z]\w*", tok[0]) or not _VALUE.match(tok[2]):
+        if len(tok) != 3 or tok[1] != "=" or not re.fullmatch(r"[a-z]\w*", tok[0]) or not _NUMBER.match(tok[2]):
             raise MeasureError(f"{path}:{n}: garbled line {line!r}")
         if tok[0] in params:
             raise MeasureError(f"{path}:{n}: {tok[0]} given twice")
